@@ -1,0 +1,99 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONTROLLER = ROOT / "rtl" / "orgel_ctrl.sv"
+WRAPPER = ROOT / "rtl" / "orgel_ctrl_cosim.sv"
+TESTBENCH = ROOT / "tests" / "rtl" / "tb_orgel_ctrl.sv"
+SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+TOTALS = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def run(command, cwd, timeout):
+    return subprocess.run(command, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          timeout=timeout)
+
+
+def build_testbench(output, *defines):
+    result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_orgel_ctrl", *defines,
+                  "-o", str(output), str(CONTROLLER), str(TESTBENCH)], ROOT, 120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return output
+
+
+def run_testbench(image):
+    result = run([tool("vvp"), "-n", str(image)], ROOT, 600)
+    totals = TOTALS.findall(result.stdout)
+    assert totals, result.stdout[-2000:] + result.stderr
+    passed, failed = map(int, totals[-1])
+    failures = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+    assert failed == 0 and not failures, "\n".join(failures)
+    assert passed > 0
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+# The deck reaches the controller at build/rtl/orgel_ctrl.vvp below its working folder.
+def run_smoke_deck(folder, wrapper_text=None):
+    wrapper = WRAPPER
+    if wrapper_text is not None:
+        wrapper = folder / "orgel_ctrl_cosim.sv"
+        wrapper.write_text(wrapper_text)
+    image = folder / "build" / "rtl" / "orgel_ctrl.vvp"
+    image.parent.mkdir(parents=True, exist_ok=True)
+    build = run([tool("iverilog"), "-g2012", "-Wall", "-s", "orgel_ctrl_cosim", "-o", str(image),
+                 str(CONTROLLER), str(wrapper)], ROOT, 120)
+    assert build.returncode == 0, build.stdout + build.stderr
+    return run([tool("ngspice"), "-b", str(SMOKE_DECK)], folder, 120)
+
+
+def test_testbench(tmp_path):
+    log = run_testbench(build_testbench(tmp_path / "tb.vvp"))
+    assert "PASS release at 9 us: same sequence" in log
+    assert "reset unknowns: 0" in log
+
+
+def test_testbench_sees_early_readings(tmp_path):
+    log = run_testbench(build_testbench(tmp_path / "tb_nowait.vvp", "-P", "tb_orgel_ctrl.NO_WAIT=1"))
+    assert "PASS no waits: early readings miss the trim" in log
+
+
+def test_cosim_bit_order(tmp_path):
+    result = run_smoke_deck(tmp_path)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-3000:]
+    assert "mismatched" not in log
+    assert re.search(r"cosim_smoke: \d+ checks, PASS", log), log[-3000:]
+
+
+def test_cosim_deck_catches_reversed_trim_pins(tmp_path):
+    text = WRAPPER.read_text()
+    assert ".TRIM_IN  (din[7:5])" in text
+    text = text.replace(".TRIM_IN  (din[7:5])", ".TRIM_IN  ({din[5], din[6], din[7]})")
+    result = run_smoke_deck(tmp_path, text)
+    log = result.stdout + result.stderr
+    assert result.returncode != 0
+    assert "FAIL trim" in log and ", PASS" not in log
+
+
+# Without a readable .vvp image the Icarus shim of ngspice 45 often hangs at the start of the
+# transient instead of failing, so a time-out counts as the expected failure too.
+def test_cosim_deck_fails_on_garbled_controller(tmp_path):
+    image = tmp_path / "build" / "rtl" / "orgel_ctrl.vvp"
+    image.parent.mkdir(parents=True)
+    image.write_text("not a vvp image\n")
+    try:
+        result = run([tool("ngspice"), "-b", str(SMOKE_DECK)], tmp_path, 15)
+    except subprocess.TimeoutExpired:
+        return
+    log = result.stdout + result.stderr
+    assert result.returncode != 0
+    assert ", PASS" not in log
