@@ -71,7 +71,9 @@ xbb8 b8 B8 VDD VSS sg13g2_buf_1
 xbb9 b9 B9 VDD VSS sg13g2_buf_1
 
 * COMPARATOR, DECIDES WHILE CLK_SAR IS LOW
-xiclk clk_cmp CLK_SAR VDD VSS sg13g2_inv_1
+* Clocked only while the bottom plates are off the input. TRACK moves on CLK_SAR rising edges,
+* so the gated clock has no glitch.
+xgclk clk_cmp CLK_SAR TRACK VDD VSS sg13g2_nor2_1
 xcmp VCM tp clk_cmp cmp_out VDD VSS comparator
 xbcmp COMP cmp_out VDD VSS sg13g2_buf_1
 
