@@ -1,8 +1,8 @@
 .subckt comparator INP INN CLK OUT VDD VSS
 
 * CLOCK BUFFER
-* The second stage is four times the smallest so that the tail and reset gates stay put while the latch
-* swings under them. The smallest stage failed to converge in some slow-corner samples.
+* The second stage is four times the smallest, so that the tail and reset gates stay put while the latch
+* swings under them.
 XCK1N clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCK1P clkb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCK2N clki clkb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -23,12 +23,11 @@ XCP dp VSS cap_cmim w=15.5u l=15.5u mm_ok=1
 XCN dn VSS cap_cmim w=15.5u l=15.5u mm_ok=1
 
 * LATCH
-* 1 um x 0.26 um pairs decide within 50 ns at slow. The sharper 2 um x 0.13 um latch made some
-* regenerations stop with 'timestep too small'.
-XM3 xp xn dp VSS sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 xn xp dn VSS sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5 xp xn VDD VDD sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM6 xn xp VDD VDD sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 um pairs decide within 100 ns at slow
+XM3 xp xn dp VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 xn xp dn VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 xp xn VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6 xn xp VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RESET
 * 1 um recharges the 363 fF loads in a few ns
@@ -63,8 +62,7 @@ XO3N balance held_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 XO3P balance held_n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
-* Two femtofarads of wiring on every inner net. Without them the PSP charge model left some transients
-* with 'timestep too small' during regeneration.
+* two femtofarads of wiring on every inner net
 XW1 clkb VSS cparasitic c=2f
 XW2 clki VSS cparasitic c=2f
 XW3 tail VSS cparasitic c=2f

@@ -81,9 +81,10 @@ xcdac vin vcm vrefp vrefn muxv_k track_k top_k b0_k b1_k b2_k b3_k b4_k b5_k b6_
 xcmp vcm tp clk_cmp cmp_out vdd 0 comparator
 
 * The comparator integrates some 100 aC of charge difference for a tenth of an LSB, so the charge tolerance
-* comes down from 10 fC to 1 fC. With the default, decisions within 1 mV of the threshold came out at random
-* and some regenerations stopped with 'timestep too small'.
-.options chgtol=1e-15
+* comes down from 10 fC to 1 fC. With the default, decisions within 1 mV of the threshold came out at random.
+* The voltage tolerance goes up from 1 uV to 10 uV, far below the LSB: nodes held near a rail never met 1 uV
+* while the latch regenerated, and the run stopped with 'timestep too small'.
+.options chgtol=1e-15 vntol=1e-5
 
 * The controller's outputs are low at the operating point, which leaves the top plate floating there.
 .ic v(tp)={vdd/2}
@@ -154,6 +155,8 @@ let lsb_mv = lsb*1e3
 let code_error_lsb = worst
 print zero_code code_low code_mid code_high lsb_mv
 print code_error_lsb
+* In batch mode ngspice would run the .tran card a second time after this block.
+quit
 .endc
 
 .end

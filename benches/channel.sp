@@ -77,11 +77,14 @@ xafe in tia_out vcm vrefp vrefn ibias clk_sar clk_chop
 .meas tran p_vrefp avg par('-v(vrp_s)*i(vvrp)') from={tpos-100u} to={tpos}
 .meas tran p_vrefn avg par('-v(vrn_s)*i(vvrn)') from={tpos-100u} to={tpos}
 .meas tran p_clocks avg par('-v(clk_s)*i(vclk)-v(chop_s)*i(vchop)') from={tpos-100u} to={tpos}
-.meas tran power_uw param='1e6*(p_vdd+p_vcm+p_vrefp+p_vrefn+p_clocks)'
+.meas tran analog_power_uw param='1e6*(p_vdd+p_vcm+p_vrefp+p_vrefn+p_clocks)'
 
 .control
-save v(vdd_s) i(vvdd) v(vcm_s) i(vvcm) v(vrp_s) i(vvrp) v(vrn_s) i(vvrn) v(clk_s) i(vclk) v(chop_s) i(vchop) v(tia_out)
+* ngspice names the par() vectors of the power measures pa_00 to pa_04 in order
+save v(pa_00) v(pa_01) v(pa_02) v(pa_03) v(pa_04) v(vdd_s) i(vvdd) v(vcm_s) i(vvcm) v(vrp_s) i(vvrp) v(vrn_s) i(vvrn) v(clk_s) i(vclk) v(chop_s) i(vchop) v(tia_out)
 run
 eprvcd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid zero0 zero1 zero2 zero3 zero4 zero5 zero6 zero7 zero8 zero9 trim0 trim1 trim2 code0 code1 code2 code3 code4 code5 cal_done cal_fail step_pos step_neg > channel.vcd
+* In batch mode ngspice would run the .tran card a second time after this block.
+quit
 .endc
 .end

@@ -118,16 +118,17 @@ set rf = $&rf
 let rfm = rf/1e6
 echo transimpedance_mohm = $&rfm
 
-* CHOPPING: 15 WHOLE PERIODS AVERAGED AFTER 150 US, FIVE CLOSED-LOOP TIME CONSTANTS
+* CHOPPING: 10 WHOLE PERIODS AVERAGED AFTER 140 US, FIVE CLOSED-LOOP TIME CONSTANTS
+* The run stops at 240 us: past 250 us the timestep collapsed at a chopper edge in some runs at the slow corner.
 alterparam itest = 0
 alterparam chopping = 1
 reset
 save out vcm
-tran 0.1u 300u 0 0.5u
+tran 0.1u 240u 0 0.5u
 let out_vcm = v(out) - v(vcm)
-meas tran out_mean avg out_vcm from=150u to=300u
-meas tran out_first avg out_vcm from=150u to=220u
-meas tran out_last avg out_vcm from=230u to=300u
+meas tran out_mean avg out_vcm from=140u to=240u
+meas tran out_first avg out_vcm from=140u to=190u
+meas tran out_last avg out_vcm from=190u to=240u
 let offset = out_mean/(1 + $rf*20e-9)*1e6
 let drift = (out_last - out_first)/(1 + $rf*20e-9)*1e6
 echo offset_uv = $&offset

@@ -229,8 +229,8 @@ def size_all():
            f"cap_cmim integrating load, {integrating * 1e15:.0f} fF for {COMPARATOR_NOISE_TARGET * 1e3} mVrms at fast")
     device("XMT", round(2.0 * input_width / 5.0, 2), 0.13,
            "tail, keeps the pair's current density, so gm/ID near 30 at the start and 5 to 30 ns of integration")
-    device("XM3, XM4", 1.0, 0.26, "NMOS latch, decision within 50 ns at slow, kept gentle for the simulator")
-    device("XM5, XM6", 1.0, 0.26, "PMOS latch, matched to the NMOS latch")
+    device("XM3, XM4", 2.0, 0.13, "NMOS latch, decision within 100 ns at slow")
+    device("XM5, XM6", 2.0, 0.13, "PMOS latch, matched to the NMOS latch")
     device("XR1 to XR4", 1.0, 0.13, f"reset of {integrating * 1e15:.0f} fF within a few ns")
     device("XCK2N, XCK2P", "2/4", 0.13, "clock to tail and resets, held stiff while the latch swings under it")
     device("logic (XCK1, SR latch, outputs)", "0.5/1", 0.13, "smallest inverter of the delay table")

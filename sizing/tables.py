@@ -87,7 +87,9 @@ def gmid_rows(name, corner, folder):
     lines.append("save " + " ".join(vectors))
     lines.append(f"dc vg 0 {vdd} {STEP_V}")
     lines.append("wrdata nmos.dat " + " ".join(v for v in vectors if "xn" in v))
+    # reset drops the saved device vectors, so the PMOS sweep saves them again
     lines.append("reset")
+    lines.append("save " + " ".join(v for v in vectors if "xp" in v))
     lines.append(f"dc vgp 0 {-vdd} {-STEP_V}")
     lines.append("wrdata pmos.dat " + " ".join(v for v in vectors if "xp" in v))
     lines.append(".endc\n.end\n")
