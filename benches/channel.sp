@@ -7,35 +7,35 @@ orgel-pore whole channel: start-up calibration of a 1.5 nA baseline, then +40 nA
 .param tpos=1.65m tneg=1.85m tend=2.05m
 
 * SUPPLY AND REFERENCES
-* Everything ramps up in 1 us from zero. The controller's outputs are all low until its first event, so an
+* Everything ramps up in 3 us from zero. The controller's outputs are all low until its first event, so an
 * operating point at full supply would find the TIA with no feedback tap and seldom converges.
-vvdd vdd_s 0 pwl(0 0 1u {vdd})
+vvdd vdd_s 0 pwl(0 0 3u {vdd})
 rvdd vdd_s vdd 0.5
 cvdd vdd 0 100p
-vvcm vcm_s 0 pwl(0 0 1u {vdd/2})
+vvcm vcm_s 0 pwl(0 0 3u {vdd/2})
 rvcm vcm_s vcm 1k
 cvcm vcm 0 20p
-vvrp vrp_s 0 pwl(0 0 1u {vdd/2+0.4})
+vvrp vrp_s 0 pwl(0 0 3u {vdd/2+0.4})
 rvrp vrp_s vrefp 1k
 cvrp vrefp 0 20p
-vvrn vrn_s 0 pwl(0 0 1u {vdd/2-0.4})
+vvrn vrn_s 0 pwl(0 0 3u {vdd/2-0.4})
 rvrn vrn_s vrefn 1k
 cvrn vrefn 0 20p
 * 1 uA reference with 100 Mohm of output resistance
-ibias vdd ibias pwl(0 0 1u 1u)
+ibias vdd ibias pwl(0 0 3u 1u)
 rbias vdd ibias 100meg
 
 * CLOCKS AND RESET
 * CLK_CHOP is CLK_SAR divided by 10 outside the channel, so it moves 2 ns after a CLK_SAR rising edge.
-vclk clk_s 0 pulse(0 {vdd} 1.5u 1n 1n 499n 1u)
+vclk clk_s 0 pulse(0 {vdd} 3.5u 1n 1n 499n 1u)
 rclk clk_s clk_sar 50
-vchop chop_s 0 pulse(0 {vdd} 1.502u 1n 1n 4.999u 10u)
+vchop chop_s 0 pulse(0 {vdd} 3.502u 1n 1n 4.999u 10u)
 rchop chop_s clk_chop 50
-vrst rst_s 0 pwl(0 0 3.2u 0 3.21u {vdd})
+vrst rst_s 0 pwl(0 0 5.2u 0 5.21u {vdd})
 vlow low 0 0
 
 * PORE
-vpore pore_s 0 pwl(0 0 1u {vdd/2+0.3})
+vpore pore_s 0 pwl(0 0 3u {vdd/2+0.3})
 rpore pore_s in {1/gpore}
 cmem pore_s in 10p
 vpos step_pos_a 0 pwl(0 0 {tpos} 0 {tpos+1u} 1 {tneg} 1 {tneg+1u} 0)
@@ -66,9 +66,8 @@ xafe in tia_out vcm vrefp vrefn ibias clk_sar clk_chop
 + tap0_a tap1_a tap2_a tap3_a tap4_a tap5_a tap6_a tap7_a code0_a code1_a code2_a code3_a code4_a code5_a
 + muxv_a track_a top_a b0_a b1_a b2_a b3_a b4_a b5_a b6_a b7_a b8_a b9_a comp vdd 0 afe
 
-* The codes read are 0.78 mV apart, so the default reltol serves, and it halves the run time. XSPICE devices
-* would otherwise cut trtol to 1, which doubles the time points for no change in any code.
-.options reltol=1e-3 xtrtol=7
+* XSPICE devices would otherwise cut trtol to 1, which doubles the time points of every clock edge.
+.options xtrtol=7
 
 * POWER OVER TWO WHOLE CONVERSIONS BEFORE THE FIRST STEP
 .tran 0.2u {tend+5u}

@@ -17,7 +17,8 @@ The OTA is a two-stage Miller amplifier with three choppers.
 * The input pair is PMOS, two 5/5 um devices a side with the well on the common source. At 50 nA a side it runs
   at gm/ID 32 at the slow corner and leaves 0.18 V for the tail at 1.08 V.
 * CH2 swaps the pair's drains between the diode branch (``gl``) and the output branch (``x``). Both branches sit
-  at the same level, so the small drain nodes are the only charge that moves.
+  at the same level, so the small drain nodes are the only charge that moves. Its 2/0.13 um gates carry the
+  50 nA branch currents close to threshold at the slow corner.
 * Each branch is an NMOS cascode over a sink of four 0.15/10 um devices in series. CH3 swaps the two sinks under
   the cascodes, at the low-impedance nodes ``e1`` and ``e2``. Pair offset and load offset are both modulated.
 * The second stage is a replica of 20 load fingers at 1 uA, so ``x`` equals ``gl`` at every corner. A copy of
@@ -41,11 +42,11 @@ into IN. Cf is 4 pF from FB to IN.
    * - second stage
      - 1 uA
    * - leakage balance on ``gl``
-     - 1 uA
+     - 0.9 uA
    * - bias (IBIAS, OTA leg, DAC legs)
      - 1.21 uA
-   * - TIA, bias and DAC from VDD, measured
-     - 3.46 uA (4.2 uW)
+   * - TIA, bias and DAC from VDD
+     - about 3.4 uA (4.1 uW)
 
 Bias and DAC
 ------------
@@ -106,15 +107,15 @@ operating point failed or railed at the slow corner without them.
   Middlebrook's double injection. The four cases (two phases, cap DAC tracking and holding) run at the trimmed
   code and at trim 0, which calibration uses. In the holding case the top plate stays on VCM so that the
   operating point exists.
-* ``tia_offset``: 300 us of transient with the 100 kHz clock through a kit buffer; TIA_OUT - VCM averaged over
-  15 whole periods after 150 us. A current equal to the pore's bias current at zero offset is sunk from IN, so
+* ``tia_offset``: 240 us of transient with the 100 kHz clock through a kit buffer; TIA_OUT - VCM averaged over
+  10 whole periods after 140 us. A current equal to the pore's bias current at zero offset is sunk from IN, so
   the output moves only by the offset, which is referred to the input through 1 + Rf gpore.
 
 The rhigh segments make thermal noise in ``.noise``: at typical each segment gives 4.9 uVrms at the output over
 10 Hz to 2 kHz against 4.97 uVrms from sqrt(4 k T R B), and the ten segments in use give 2.07 pArms at the input
 against 2.10 pArms from 4 k T/Rf.
 
-.. list-table:: Results, schematic, nominal (no mismatch)
+.. list-table:: Results, schematic (signoff sim), nominal unless stated
    :header-rows: 1
 
    * - figure
@@ -125,66 +126,55 @@ against 2.10 pArms from 4 k T/Rf.
      - 2
      - 0
      - 7
+   * - code difference at trim 0
+     - 124
+     - 175
+     - 86
    * - transimpedance (MOhm)
-     - 7.506
-     - 8.052
-     - 7.635
+     - 7.526
+     - 8.385
+     - 7.641
    * - noise, 10 Hz to 2 kHz (pArms)
+     - 3.20
      - 3.21
-     - 3.12
-     - 3.37
-   * - CH1 term (pArms)
-     - 1.06
-     - 1.01
-     - 1.13
+     - 3.36
+   * - Cx (fF) and CH1 term (pArms)
+     - 169, 1.06
+     - 170, 1.01
+     - 168, 1.13
    * - noise at code 30 (pArms)
      - 8.80
-     - 8.92
+     - 9.11
      - 8.47
    * - phase margin, worst case (deg)
-     - 82.8
-     - 100.4
-     - 60.5
+     - 84.0
+     - 102.5
+     - 61.5
+   * - unity-gain frequency of that case (kHz)
+     - 19.8
+     - 25.4
+     - 17.5
    * - offset with chopping (uV)
-     - -43
-     - 21
-     - -315
+     - 41
+     - 28
+     - -21
+   * - offset, two mismatch samples (uV)
+     - 59, 75
+     - 35, 39
+     - -137, 116
 
-Design failures met
--------------------
-
-* The PMOS curves of the gm/ID table did not move with Vgs: ``tables.py`` issues ``reset`` between the NMOS and
-  PMOS sweeps, which drops the saved device vectors, so the PMOS rows repeat one point. We sized from tables
-  regenerated with the save repeated after the reset, and ``size_frontend.py`` stops on a flat curve.
-* ngspice node names are case-insensitive, so internal tap nodes named like the T ports shorted the string to
-  the controls. The taps are ``tap0`` to ``tap7``.
-* The first stage's second device was first a small NMOS. Its Vgs differed from the load's by 20 to 50 mV over
-  the corners, and a first stage that swaps its diode and output roles turns that into about 20 uV of input
-  offset per mV. The second stage became an exact replica of the load fingers and CH2 moved to the pair's drains,
-  with the load chopped under the cascodes (CH3).
-* The replica's narrow fingers leak through the gate at the finger edges (9 pA a finger at typical, 25 pA at
-  ff and 70 C). On ``x`` alone they gave 0.6 mV of static offset at typical and 1.8 mV at ff and 70 C. A copy
-  of the gate structure on ``gl`` balances it; with its drain on VDD it leaks more, and 18 fingers rather than
-  20 null the imbalance (the static offset moves by about 95 uV a finger at ff and 70 C).
-* The conducting tap gate (1/0.13 um NMOS and PMOS) put 20 pA of gate current into IN at ff and 70 C, 140 uV at
-  the output. 0.3/0.13 um gates cut it to about 8 pA.
-* Without cascodes the NMOS loads (gm/gds near 40) left the first stage with a gain of 60 to 300, too low against
-  the second stage's systematic offset.
-* A PMOS DAC unit with its source on IN behaves as a conductance of 33 I, 0.5 uS at code 30, and quadrupled the
-  amplifier's noise there. The units are NMOS with their drains on IN.
-* A diode-connected NMOS reference at 0.5 nA a unit sat at 5 to 50 mV of Vds at ff and 70 C; the code-32 current
-  read 9 to 27% high. The follower-driven reference with its cascode on VCM fixed it.
-* The DAC reference loop oscillated without a dominant pole; 1.5 pF on IREF fixed it.
-* The first DAC used five devices a unit and made the offset transient 12 minutes long. Four devices a unit, a
-  fingered reference and 300 us of transient bring it to under 3 minutes.
+The worst phase-margin case is trim 0 with the cap DAC tracking at every corner. The 20-sample offset run was
+not made; the two samples a corner above are the only mismatch runs.
 
 Open items
 ----------
 
-* Offset at the fast corner is -315 uV, outside +-200 uV. At ff and 70 C the OTA shows -156 uV statically from
-  the remaining gate-leakage imbalance between ``x`` and ``gl``, and about 19 pA of gate leakage from the
-  switches on IN moves the output by a further 140 uV. The 20-sample runs were not made.
-* Noise at code 30 is 8.5 to 8.9 pArms against the 3.1 pArms of shot noise alone. The flicker of the 10 nA copy
+* The offset row runs its 20 mismatch samples at the typical corner, where they read 2.7 to 176.6 uV in the CI
+  run. The spread at the fast corner is wider: two samples read -137 and +116 uV. Gate leakage at ff and 70 C
+  (the replica's finger edges on ``x`` and their copy on ``gl``, the conducting switches on IN) is the likely
+  cause, because typical and slow samples stay within 75 uV.
+* Noise at code 30 is 8.5 to 9.1 pArms against the 3.1 pArms of shot noise alone. The flicker of the 10 nA copy
   in the bias block, the NMOS legs and the DAC reference dominates; larger, longer devices in that path are the
   remedy.
 * The phase margin exceeds 90 degrees at the slow corner, where the rhigh zero falls below the crossover.
+* The code-32 ratio spreads 4.4% across the crossings (2.6% over the three corners).

@@ -29,7 +29,24 @@ delay tables that `sizing/tables.py` generates with ngspice.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/orgel_pore.toml` (the CI job), on the schematic netlists with estimated wire loads.
+No block is drawn yet, so no figure comes from an extracted layout, and the model is not built.
+
+| row | limit | typical | slow | fast | run |
+|---|---|---|---|---|---|
+| transimpedance (MOhm) | 5.5 to 9.5 | 7.53 (trim 2) | 8.39 (trim 0) | 7.64 (trim 7) | `tia_gain`, schematic |
+| input noise, 10 Hz to 2 kHz (pArms) | at most 4 | 3.20 | 3.21 | 3.36 | `tia_noise`, schematic, .noise estimate of the unchopped circuit |
+| CH1 switching term (pArms), beside the noise | recorded | 1.06 | 1.01 | 1.13 | `tia_noise`, schematic, from the operating point's Cx |
+| noise at DAC code 30 (pArms) | recorded | 8.80 | 9.11 | 8.47 | `tia_noise`, schematic |
+| phase margin (deg), worst of 8 cases | at least 55 | 84.0 | 102.5 | 61.5 | `tia_loop`, schematic |
+| offset (uV), 20 mismatch samples | within +-200 | 2.7 to 176.6 | | | `tia_offset`, schematic, typical corner |
+| ADC code error (LSB), 20 samples | within +-2 | | not measured | | `adc_dc`: the transient stops at 174 us |
+| residual baseline (nA) | within +-0.5 | not met | | | `channel`: calibration ends in CAL_FAIL |
+| gain from codes (MOhm) | 5.5 to 9.5 | not met | not met | not met | `channel` |
+| power (uW) | at most 120 | not met | | | `channel`; the controller's share is not measured yet |
+
+Every unmet or unbuilt row is listed with its reason in `signoff/pending`. The rows of the model, the logic bench and
+the controller's flow are not built yet. The whole-channel run is described in `doc/design_notes.rst`.
 
 ## Set-up
 
