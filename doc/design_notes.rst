@@ -25,14 +25,18 @@ Controller and simulation
   after the ramp.
 - **XSPICE cut the transient tolerance.** ngspice lowers trtol to 1 whenever XSPICE devices are present. The channel
   and ADC benches set ``xtrtol=7``, which removed a quarter of the time points in a 100 us trial run of the channel.
-- **The start-up calibration failed in the whole-channel run at typical.** In the first complete run (schematic,
-  typical corner) the gain step read 119 codes for 16 nA, as expected at trim 0, but the zero readings before and after
-  code 32 were 506 and 499, 7 codes apart. The repeated step read 499 and 506, again 7 apart, and the third try ran
-  into the bench's own +40 nA step, because the bench timed its steps for a calibration without repeats. The controller
-  treats such a difference as a pore event and ends in CAL_FAIL, as it must. The code-32 readings repeat within 2 codes
-  (625, 624, 623), so the disturbance is on the zero-current reading after a 32-to-0 change. The cause is not found
-  yet. The next run should write out the TIA output around the gain step, and the candidates are a settling tail longer than the 4-frame wait (the rhigh zero of the compensation falls below the
-  crossover at some corners) and the DAC reference loop's recovery after the 16 nA step.
+- **The start-up calibration failed in the first whole-channel run at typical.** With the first-cut blocks the gain
+  step read 119 codes for 16 nA, as expected at trim 0, but the zero readings before and after code 32 were 506 and 499,
+  7 codes apart. The repeated step read 499 and 506, and the third try ran into the bench's own +40 nA step, because the
+  bench timed its steps for a calibration without repeats. The controller treated the difference as a pore event and
+  ended in CAL_FAIL, as it must. With the final blocks (wider CH2 and CH3 switches, reworked comparator) the zero
+  readings agree (504 and 504, code 32 at 627, trim 2), so the cause lay in the blocks that changed. It was not
+  isolated.
+- **The whole-channel transient stops with "timestep too small".** With the final blocks the run stops at 1.06 ms at
+  typical, in the baseline search, and at 303 us at the slow corner, at the first converting frames. A 0.4 ms trial at
+  the slow corner with ``chgtol=1e-15 vntol=1e-5 rshunt=1e12``, the options that the ADC bench rework uses against
+  stalls while the latch regenerates, ran past 303 us and converted (codes 515 and 499). The channel deck does not carry
+  them yet, because no whole run with them was made.
 
 Front end
 ---------

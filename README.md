@@ -41,8 +41,8 @@ No block is drawn yet, so no figure comes from an extracted layout, and the mode
 | phase margin (deg), worst of 8 cases | at least 55 | 84.0 | 102.5 | 61.5 | `tia_loop`, schematic |
 | offset (uV), 20 mismatch samples | within +-200 | 2.7 to 176.6 | | | `tia_offset`, schematic, typical corner |
 | ADC code error (LSB), 20 samples | within +-2 | | not measured | | `adc_dc`: the transient stops at 174 us |
-| residual baseline (nA) | within +-0.5 | not met | | | `channel`: calibration ends in CAL_FAIL |
-| gain from codes (MOhm) | 5.5 to 9.5 | not met | not met | not met | `channel` |
+| residual baseline (nA) | within +-0.5 | not met | | | `channel`: the transient stops at 1.06 ms (typical) |
+| gain from codes (MOhm) | 5.5 to 9.5 | not met | not met | not run to the end | `channel`: stops at 1.06 ms (typical) and 303 us (slow) |
 | power (uW) | at most 120 | not met | | | `channel`; the controller's share is not measured yet |
 
 Every unmet or unbuilt row is listed with its reason in `signoff/pending`. The rows of the model, the logic bench and
