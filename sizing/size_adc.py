@@ -2,10 +2,11 @@
 """Derive the device sizes of the SAR cap DAC and the comparator from the sizing tables."""
 
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
+
+import tables
 
 TABLES = Path(__file__).resolve().parent / "tables"
 BOLTZMANN = 1.380649e-23
@@ -47,13 +48,7 @@ JUNCTION_PER_UM = 0.5e-15                # drain junction and overlap of a switc
 
 
 def read_table(name):
-    path = TABLES / f"{name}.csv"
-    if not path.is_file():
-        sys.exit(f"size_adc.py: missing table {path}; run sizing/tables.py")
-    with open(path) as stream:
-        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
-    if not rows:
-        sys.exit(f"size_adc.py: {path} has no rows")
+    rows = tables.read(TABLES / f"{name}.csv")
     for row in rows:
         for key, value in row.items():
             try:

@@ -3,11 +3,12 @@
 and delay tables, print them with their reasons, and with --check compare them with the netlists in analog/."""
 
 import argparse
-import csv
 import math
 import re
 import sys
 from pathlib import Path
+
+import tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "sizing" / "tables"
@@ -41,14 +42,7 @@ F_CHOP = 100e3
 
 
 def read_table(folder, name):
-    path = folder / name
-    if not path.is_file():
-        sys.exit(f"size_frontend.py: {path} is missing; run sizing/tables.py")
-    with open(path) as stream:
-        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
-    if not rows:
-        sys.exit(f"size_frontend.py: {path} is empty")
-    return rows
+    return tables.read(folder / name)
 
 
 class GmId:
