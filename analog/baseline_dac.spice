@@ -1,29 +1,18 @@
-* one 0.5 nA sink: four 0.65/10 um devices in series, 26 um2 of gate; its Vgs stays above the
-* leakage floor of a lone device at ff and 70 C
-.subckt baseline_dac_unit D G S
-x1 D G m1 S sg13_lv_nmos w=0.65u l=10u as=0.221p ad=0.221p ps=1.98u pd=1.98u
-x2 m1 G m2 S sg13_lv_nmos w=0.65u l=10u as=0.221p ad=0.221p ps=1.98u pd=1.98u
-x3 m2 G m3 S sg13_lv_nmos w=0.65u l=10u as=0.221p ad=0.221p ps=1.98u pd=1.98u
-x4 m3 G S S sg13_lv_nmos w=0.65u l=10u as=0.221p ad=0.221p ps=1.98u pd=1.98u
-.ends baseline_dac_unit
-
 .subckt baseline_dac IN VCM IREF D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 VDD VSS
 
 * REFERENCE
 * A follower drives the gate line so that the reference runs saturated, its drain held a cascode Vgs
 * below VCM where the units' drains sit. A diode would leave it at a few mV of Vds at ff and 70 C.
-* 20 units as fingers
-xr1a nr g r1 VSS sg13_lv_nmos w=6.5u l=10u ng=10 as=1.43p ad=1.235p ps=12.2u pd=10.3u
-xr1b nr g r1 VSS sg13_lv_nmos w=6.5u l=10u ng=10 as=1.43p ad=1.235p ps=12.2u pd=10.3u
-xr2a r1 g r2 VSS sg13_lv_nmos w=6.5u l=10u ng=10 as=1.43p ad=1.235p ps=12.2u pd=10.3u
-xr2b r1 g r2 VSS sg13_lv_nmos w=6.5u l=10u ng=10 as=1.43p ad=1.235p ps=12.2u pd=10.3u
-xr3a r2 g r3 VSS sg13_lv_nmos w=6.5u l=10u ng=10 as=1.43p ad=1.235p ps=12.2u pd=10.3u
-xr3b r2 g r3 VSS sg13_lv_nmos w=6.5u l=10u ng=10 as=1.43p ad=1.235p ps=12.2u pd=10.3u
-xr4a r3 g VSS VSS sg13_lv_nmos w=6.5u l=10u ng=10 as=1.43p ad=1.235p ps=12.2u pd=10.3u
-xr4b r3 g VSS VSS sg13_lv_nmos w=6.5u l=10u ng=10 as=1.43p ad=1.235p ps=12.2u pd=10.3u
+* 40 units as one stack of 40 fingers at 20 nA: the kit scales mismatch by 1/sqrt(W L), so the stack draws
+* the statistics of the 40 units' sum. At 10 nA its shot noise was one of the two largest terms at code 30.
+xr1 nr g r1 VSS sg13_lv_nmos w=52u l=20u ng=40 as=10.27p ad=9.88p ps=70.4u pd=67.2u
+xr2 r1 g r2 VSS sg13_lv_nmos w=52u l=20u ng=40 as=10.27p ad=9.88p ps=70.4u pd=67.2u
+xr3 r2 g r3 VSS sg13_lv_nmos w=52u l=20u ng=40 as=10.27p ad=9.88p ps=70.4u pd=67.2u
+xr4 r3 g VSS VSS sg13_lv_nmos w=52u l=20u ng=40 as=10.27p ad=9.88p ps=70.4u pd=67.2u
 * cascode, 0.5/2 um a finger at 0.5 nA
 xmcr IREF VCM nr VSS sg13_lv_nmos w=10u l=2u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
-* follower: seven 0.15/10 um in series lift IREF above VCM at every corner; 2 Mohm bias resistor
+* follower: seven 0.15/10 um in series, 2 Mohm bias resistor. IREF sits above VCM at typical and slow; at fast
+* it falls to 0.38 V with the cascode in triode, and the code-32 current reads 2.6% high there.
 xmf1 VDD IREF f1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmf2 f1 IREF f2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmf3 f2 IREF f3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -32,79 +21,43 @@ xmf5 f4 IREF f5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0
 xmf6 f5 IREF f6 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmf7 f6 IREF g VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xrg g VSS VSS rhigh w=0.5u l=617.55u
-* 1.5 pF: the reference loop settles in about 30 us with under 8% overshoot
-xca IREF VSS cap_cmim w=31.57u l=31.57u mm_ok=1
+* 12 pF against the gate line of 10700 um2: 1% undershoot on a 5% reference step at slow, a time constant near
+* 80 us at fast. With 4.5 pF the undershoot reached 32% at slow.
+xca IREF VSS cap_cmim w=89.39u l=89.39u mm_ok=1
 
 * UNIT GROUPS
+* A unit is four 1.3/20 um in series, 104 um2. Bit k is one stack of 2^k unit fingers, which carries
+* the statistics of its units' sum.
 * bit 0
-xu0_0 s0 g VSS baseline_dac_unit
+xu0a s0 g u0a VSS sg13_lv_nmos w=1.3u l=20u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xu0b u0a g u0b VSS sg13_lv_nmos w=1.3u l=20u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xu0c u0b g u0c VSS sg13_lv_nmos w=1.3u l=20u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xu0d u0c g VSS VSS sg13_lv_nmos w=1.3u l=20u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
 * bit 1
-xu1_0 s1 g VSS baseline_dac_unit
-xu1_1 s1 g VSS baseline_dac_unit
+xu1a s1 g u1a VSS sg13_lv_nmos w=2.6u l=20u ng=2 as=0.884p ad=0.494p ps=6.56u pd=3.36u
+xu1b u1a g u1b VSS sg13_lv_nmos w=2.6u l=20u ng=2 as=0.884p ad=0.494p ps=6.56u pd=3.36u
+xu1c u1b g u1c VSS sg13_lv_nmos w=2.6u l=20u ng=2 as=0.884p ad=0.494p ps=6.56u pd=3.36u
+xu1d u1c g VSS VSS sg13_lv_nmos w=2.6u l=20u ng=2 as=0.884p ad=0.494p ps=6.56u pd=3.36u
 * bit 2
-xu2_0 s2 g VSS baseline_dac_unit
-xu2_1 s2 g VSS baseline_dac_unit
-xu2_2 s2 g VSS baseline_dac_unit
-xu2_3 s2 g VSS baseline_dac_unit
+xu2a s2 g u2a VSS sg13_lv_nmos w=5.2u l=20u ng=4 as=1.378p ad=0.988p ps=9.92u pd=6.72u
+xu2b u2a g u2b VSS sg13_lv_nmos w=5.2u l=20u ng=4 as=1.378p ad=0.988p ps=9.92u pd=6.72u
+xu2c u2b g u2c VSS sg13_lv_nmos w=5.2u l=20u ng=4 as=1.378p ad=0.988p ps=9.92u pd=6.72u
+xu2d u2c g VSS VSS sg13_lv_nmos w=5.2u l=20u ng=4 as=1.378p ad=0.988p ps=9.92u pd=6.72u
 * bit 3
-xu3_0 s3 g VSS baseline_dac_unit
-xu3_1 s3 g VSS baseline_dac_unit
-xu3_2 s3 g VSS baseline_dac_unit
-xu3_3 s3 g VSS baseline_dac_unit
-xu3_4 s3 g VSS baseline_dac_unit
-xu3_5 s3 g VSS baseline_dac_unit
-xu3_6 s3 g VSS baseline_dac_unit
-xu3_7 s3 g VSS baseline_dac_unit
+xu3a s3 g u3a VSS sg13_lv_nmos w=10.4u l=20u ng=8 as=2.366p ad=1.976p ps=16.64u pd=13.44u
+xu3b u3a g u3b VSS sg13_lv_nmos w=10.4u l=20u ng=8 as=2.366p ad=1.976p ps=16.64u pd=13.44u
+xu3c u3b g u3c VSS sg13_lv_nmos w=10.4u l=20u ng=8 as=2.366p ad=1.976p ps=16.64u pd=13.44u
+xu3d u3c g VSS VSS sg13_lv_nmos w=10.4u l=20u ng=8 as=2.366p ad=1.976p ps=16.64u pd=13.44u
 * bit 4
-xu4_0 s4 g VSS baseline_dac_unit
-xu4_1 s4 g VSS baseline_dac_unit
-xu4_2 s4 g VSS baseline_dac_unit
-xu4_3 s4 g VSS baseline_dac_unit
-xu4_4 s4 g VSS baseline_dac_unit
-xu4_5 s4 g VSS baseline_dac_unit
-xu4_6 s4 g VSS baseline_dac_unit
-xu4_7 s4 g VSS baseline_dac_unit
-xu4_8 s4 g VSS baseline_dac_unit
-xu4_9 s4 g VSS baseline_dac_unit
-xu4_10 s4 g VSS baseline_dac_unit
-xu4_11 s4 g VSS baseline_dac_unit
-xu4_12 s4 g VSS baseline_dac_unit
-xu4_13 s4 g VSS baseline_dac_unit
-xu4_14 s4 g VSS baseline_dac_unit
-xu4_15 s4 g VSS baseline_dac_unit
+xu4a s4 g u4a VSS sg13_lv_nmos w=20.8u l=20u ng=16 as=4.342p ad=3.952p ps=30.08u pd=26.88u
+xu4b u4a g u4b VSS sg13_lv_nmos w=20.8u l=20u ng=16 as=4.342p ad=3.952p ps=30.08u pd=26.88u
+xu4c u4b g u4c VSS sg13_lv_nmos w=20.8u l=20u ng=16 as=4.342p ad=3.952p ps=30.08u pd=26.88u
+xu4d u4c g VSS VSS sg13_lv_nmos w=20.8u l=20u ng=16 as=4.342p ad=3.952p ps=30.08u pd=26.88u
 * bit 5
-xu5_0 s5 g VSS baseline_dac_unit
-xu5_1 s5 g VSS baseline_dac_unit
-xu5_2 s5 g VSS baseline_dac_unit
-xu5_3 s5 g VSS baseline_dac_unit
-xu5_4 s5 g VSS baseline_dac_unit
-xu5_5 s5 g VSS baseline_dac_unit
-xu5_6 s5 g VSS baseline_dac_unit
-xu5_7 s5 g VSS baseline_dac_unit
-xu5_8 s5 g VSS baseline_dac_unit
-xu5_9 s5 g VSS baseline_dac_unit
-xu5_10 s5 g VSS baseline_dac_unit
-xu5_11 s5 g VSS baseline_dac_unit
-xu5_12 s5 g VSS baseline_dac_unit
-xu5_13 s5 g VSS baseline_dac_unit
-xu5_14 s5 g VSS baseline_dac_unit
-xu5_15 s5 g VSS baseline_dac_unit
-xu5_16 s5 g VSS baseline_dac_unit
-xu5_17 s5 g VSS baseline_dac_unit
-xu5_18 s5 g VSS baseline_dac_unit
-xu5_19 s5 g VSS baseline_dac_unit
-xu5_20 s5 g VSS baseline_dac_unit
-xu5_21 s5 g VSS baseline_dac_unit
-xu5_22 s5 g VSS baseline_dac_unit
-xu5_23 s5 g VSS baseline_dac_unit
-xu5_24 s5 g VSS baseline_dac_unit
-xu5_25 s5 g VSS baseline_dac_unit
-xu5_26 s5 g VSS baseline_dac_unit
-xu5_27 s5 g VSS baseline_dac_unit
-xu5_28 s5 g VSS baseline_dac_unit
-xu5_29 s5 g VSS baseline_dac_unit
-xu5_30 s5 g VSS baseline_dac_unit
-xu5_31 s5 g VSS baseline_dac_unit
+xu5a s5 g u5a VSS sg13_lv_nmos w=41.6u l=20u ng=32 as=8.294p ad=7.904p ps=56.96u pd=53.76u
+xu5b u5a g u5b VSS sg13_lv_nmos w=41.6u l=20u ng=32 as=8.294p ad=7.904p ps=56.96u pd=53.76u
+xu5c u5b g u5c VSS sg13_lv_nmos w=41.6u l=20u ng=32 as=8.294p ad=7.904p ps=56.96u pd=53.76u
+xu5d u5c g VSS VSS sg13_lv_nmos w=41.6u l=20u ng=32 as=8.294p ad=7.904p ps=56.96u pd=53.76u
 
 * STEERING
 * 0.3/0.13 um: both ends sit at VCM, 16 nA drops under 10 mV

@@ -12,7 +12,7 @@ XCK2P clki clkb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 * The pair's channel charge kicks the floating top plate at every evaluation, and the share of that kick
 * not yet absorbed by the bottom-plate switches depends on the code. So the pair is small (offset sigma
 * 10.8 mV, removed by the zero conversion) and the weak tail stretches the integration to 5 to 30 ns.
-XMT tail clki VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMT tail clki VSS VSS sg13_lv_nmos w=0.4u l=0.26u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XM1 dp INP tail VSS sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2 dn INN tail VSS sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -23,11 +23,13 @@ XCP dp VSS cap_cmim w=15.5u l=15.5u mm_ok=1
 XCN dn VSS cap_cmim w=15.5u l=15.5u mm_ok=1
 
 * LATCH
-* 2 um pairs decide within 100 ns at slow
-XM3 xp xn dp VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 xn xp dn VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM5 xp xn VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 xn xp VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 um pairs decide within 100 ns at slow. At 0.26 um rather than the minimum length the regeneration is
+* slower and smoother. With minimum devices ngspice's Newton step diverged in the final regeneration, the PSP
+* gate-current terms overflowed, and the run stopped (design notes), once in some hundreds of decisions at slow.
+XM3 xp xn dp VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 xn xp dn VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 xp xn VDD VDD sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6 xn xp VDD VDD sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RESET
 * 1 um recharges the 363 fF loads in a few ns
@@ -38,11 +40,12 @@ XR4 xn clki VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 * SR LATCH
 * Inverters isolate the latch nodes, because the NOR gates' input capacitance depends on the stored state
-* and would otherwise give the comparator a memory of its last decision. All smallest sizes.
-XI1N sp xp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XI1P sp xp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XI2N sn xn VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XI2P sn xn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* and would otherwise give the comparator a memory of its last decision. Smallest sizes, with the isolating
+* inverters at 0.26 um like the latch.
+XI1N sp xp VSS VSS sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI1P sp xp VDD VDD sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI2N sn xn VSS VSS sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI2P sn xn VDD VDD sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS1N held_n sp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS2N held_n held VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS1P stack_n sp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

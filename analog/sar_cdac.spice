@@ -45,19 +45,23 @@ X1 top bottom sar_cdac_bank256
 .ends sar_cdac_bank512
 
 * BIT SWITCHES
-.subckt sar_cdac_switch bottom sig vrefp vrefn b ren renb sn sp vdd vss ws=0.3u wp=0.3u wn=0.3u
+.subckt sar_cdac_switch bottom sig vrefp vrefn b refer renb sn sp vdd vss ws=0.3u wp=0.3u wn=0.3u
 * input gate, width in proportion to the bit so all bits track with one time constant
 XSN sig sn bottom vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34e-6} ad={ws*0.34e-6} ps={2*ws+0.68e-6} pd={2*ws+0.68e-6}
 XSP sig sp bottom vdd sg13_lv_pmos w={ws} l=0.13u as={ws*0.34e-6} ad={ws*0.34e-6} ps={2*ws+0.68e-6} pd={2*ws+0.68e-6}
-* reference switches, two in series with the shared enable next to the plate, 10 ns or less at slow so
-* that the plates hold against the comparator's kick
-XRP1 ref_p bit_n vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
-XRP2 bottom renb ref_p vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
-XRN1 ref_n bit_n vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
-XRN2 bottom ren ref_n vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
-* smallest inverter
-XBN bit_n b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBP bit_n b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* one switch to each reference, 10 ns or less at slow so that the plates hold against the comparator's kick
+XRP bottom gate_p vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+XRN bottom gate_n vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+* gate_p = NAND(B, REFER), smallest
+XGP1 gate_p b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGP2 gate_p refer vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGP3 gate_p b nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGP4 nand_stack refer vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* gate_n = NOR(B, RENB), smallest
+XGN1 nor_stack b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGN2 gate_n renb nor_stack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGN3 gate_n b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGN4 gate_n renb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends sar_cdac_switch
 
 * INPUT MUX
@@ -73,7 +77,8 @@ XMUXCP VCM mux_n sig VDD sg13_lv_pmos w=16.5u l=0.13u as=5.61p ad=5.61p ps=33.68
 
 * TRACK AND REFERENCE ENABLES
 * The input gates close only once the reference switches are open, and the reference switches close only
-* once the input gates are open, so VIN never meets a reference. Smallest gates, each under 1 ns at slow.
+* once the input gates are open, so VIN never meets a reference. Each bit's reference gates take REFER and
+* RENB, so they open two gate delays ahead of the input gates. Smallest gates, each under 1 ns at slow.
 XTI1N track_n TRACK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XTI1P track_n TRACK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSG1N sample track_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -111,16 +116,16 @@ XDRN bottom_d ren VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 XCD TP bottom_d sar_cdac_unit
 
 * BITS
-XS0 bottom0 sig VREFP VREFN B0 ren renb sn sp VDD VSS sar_cdac_switch ws=0.3u
-XS1 bottom1 sig VREFP VREFN B1 ren renb sn sp VDD VSS sar_cdac_switch ws=0.3u
-XS2 bottom2 sig VREFP VREFN B2 ren renb sn sp VDD VSS sar_cdac_switch ws=0.3u
-XS3 bottom3 sig VREFP VREFN B3 ren renb sn sp VDD VSS sar_cdac_switch ws=0.3u
-XS4 bottom4 sig VREFP VREFN B4 ren renb sn sp VDD VSS sar_cdac_switch ws=0.3u
-XS5 bottom5 sig VREFP VREFN B5 ren renb sn sp VDD VSS sar_cdac_switch ws=0.55u
-XS6 bottom6 sig VREFP VREFN B6 ren renb sn sp VDD VSS sar_cdac_switch ws=1.05u
-XS7 bottom7 sig VREFP VREFN B7 ren renb sn sp VDD VSS sar_cdac_switch ws=2.05u wp=0.35u
-XS8 bottom8 sig VREFP VREFN B8 ren renb sn sp VDD VSS sar_cdac_switch ws=4.1u wp=0.65u
-XS9 bottom9 sig VREFP VREFN B9 ren renb sn sp VDD VSS sar_cdac_switch ws=8.15u wp=1.3u wn=0.5u
+XS0 bottom0 sig VREFP VREFN B0 refer renb sn sp VDD VSS sar_cdac_switch ws=0.3u
+XS1 bottom1 sig VREFP VREFN B1 refer renb sn sp VDD VSS sar_cdac_switch ws=0.3u
+XS2 bottom2 sig VREFP VREFN B2 refer renb sn sp VDD VSS sar_cdac_switch ws=0.3u
+XS3 bottom3 sig VREFP VREFN B3 refer renb sn sp VDD VSS sar_cdac_switch ws=0.3u
+XS4 bottom4 sig VREFP VREFN B4 refer renb sn sp VDD VSS sar_cdac_switch ws=0.3u
+XS5 bottom5 sig VREFP VREFN B5 refer renb sn sp VDD VSS sar_cdac_switch ws=0.55u
+XS6 bottom6 sig VREFP VREFN B6 refer renb sn sp VDD VSS sar_cdac_switch ws=1.05u
+XS7 bottom7 sig VREFP VREFN B7 refer renb sn sp VDD VSS sar_cdac_switch ws=2.05u
+XS8 bottom8 sig VREFP VREFN B8 refer renb sn sp VDD VSS sar_cdac_switch ws=4.1u wp=0.35u
+XS9 bottom9 sig VREFP VREFN B9 refer renb sn sp VDD VSS sar_cdac_switch ws=8.15u wp=0.65u
 XC0 TP bottom0 sar_cdac_unit
 XC1 TP bottom1 sar_cdac_bank2
 XC2 TP bottom2 sar_cdac_bank4
@@ -138,7 +143,7 @@ XW1 TP VSS cparasitic c=40f
 XW2 sig VSS cparasitic c=30f
 XW3 sn VSS cparasitic c=10f
 XW4 sp VSS cparasitic c=10f
-XW5 ren VSS cparasitic c=10f
+XW5 refer VSS cparasitic c=10f
 XW6 renb VSS cparasitic c=10f
 XW7 bottom9 VSS cparasitic c=10f
 XW8 bottom8 VSS cparasitic c=5f

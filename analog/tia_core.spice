@@ -71,12 +71,13 @@ xm6a OUT x n6a VSS sg13_lv_nmos w=3u l=10u ng=20 as=0.615p ad=0.57p ps=11.5u pd=
 xm6b n6a x n6b VSS sg13_lv_nmos w=3u l=10u ng=20 as=0.615p ad=0.57p ps=11.5u pd=10.6u
 xm6c n6b x n6c VSS sg13_lv_nmos w=3u l=10u ng=20 as=0.615p ad=0.57p ps=11.5u pd=10.6u
 xm6d n6c x VSS VSS sg13_lv_nmos w=3u l=10u ng=20 as=0.615p ad=0.57p ps=11.5u pd=10.6u
-* same gate structure on gl, drain on VDD: balances the gate leakage of xm6, about 0.2 nA at ff and 70 C.
-* 18 fingers rather than 20 because the drain on VDD leaks more through the overlap.
-xm9a VDD gl n9a VSS sg13_lv_nmos w=2.7u l=10u ng=18 as=0.558p ad=0.513p ps=10.44u pd=9.54u
-xm9b n9a gl n9b VSS sg13_lv_nmos w=2.7u l=10u ng=18 as=0.558p ad=0.513p ps=10.44u pd=9.54u
-xm9c n9b gl n9c VSS sg13_lv_nmos w=2.7u l=10u ng=18 as=0.558p ad=0.513p ps=10.44u pd=9.54u
-xm9d n9c gl VSS VSS sg13_lv_nmos w=2.7u l=10u ng=18 as=0.558p ad=0.513p ps=10.44u pd=9.54u
+* same gate structure on gl, drain on VDD: balances the gate leakage of xm6 on x (about 1 nA at typical).
+* 19 fingers with the load gates on gl null the chopped offset at typical; 18 left +41 uV and 20 left -36 uV.
+* The drain's level hardly matters: with it on VCM the offset moved by 6 uV at typical.
+xm9a VDD gl n9a VSS sg13_lv_nmos w=2.85u l=10u ng=19 as=0.564p ad=0.564p ps=10.52u pd=10.52u
+xm9b n9a gl n9b VSS sg13_lv_nmos w=2.85u l=10u ng=19 as=0.564p ad=0.564p ps=10.52u pd=10.52u
+xm9c n9b gl n9c VSS sg13_lv_nmos w=2.85u l=10u ng=19 as=0.564p ad=0.564p ps=10.52u pd=10.52u
+xm9d n9c gl VSS VSS sg13_lv_nmos w=2.85u l=10u ng=19 as=0.564p ad=0.564p ps=10.52u pd=10.52u
 * 1 uA, ten copies of the bias diode
 xm7a OUT IB_OTA VDD VDD sg13_lv_pmos w=10u l=5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 xm7b OUT IB_OTA VDD VDD sg13_lv_pmos w=10u l=5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
@@ -95,22 +96,21 @@ xcc OUT xz cap_cmim w=48.67u l=48.67u mm_ok=1
 xrz xz x VSS rhigh w=0.5u l=401.37u
 
 * FEEDBACK STRING AND TAP SELECTOR
-* 15 equal rhigh segments of 0.75 Mohm (0.5 um wide, 231.52 um long at 1360 ohm/sq): eight to tap 0, one per tap after
-xrf1 FB rf1 VSS rhigh w=0.5u l=231.52u
-xrf2 rf1 rf2 VSS rhigh w=0.5u l=231.52u
-xrf3 rf2 rf3 VSS rhigh w=0.5u l=231.52u
-xrf4 rf3 rf4 VSS rhigh w=0.5u l=231.52u
-xrf5 rf4 rf5 VSS rhigh w=0.5u l=231.52u
-xrf6 rf5 rf6 VSS rhigh w=0.5u l=231.52u
-xrf7 rf6 rf7 VSS rhigh w=0.5u l=231.52u
-xrf8 rf7 tap0 VSS rhigh w=0.5u l=231.52u
-xrf9 tap0 tap1 VSS rhigh w=0.5u l=231.52u
-xrf10 tap1 tap2 VSS rhigh w=0.5u l=231.52u
-xrf11 tap2 tap3 VSS rhigh w=0.5u l=231.52u
-xrf12 tap3 tap4 VSS rhigh w=0.5u l=231.52u
-xrf13 tap4 tap5 VSS rhigh w=0.5u l=231.52u
-xrf14 tap5 tap6 VSS rhigh w=0.5u l=231.52u
-xrf15 tap6 tap7 VSS rhigh w=0.5u l=231.52u
+* 14 equal rhigh segments of 6/7 Mohm (0.5 um wide, 264.61 um long at 1360 ohm/sq): seven to tap 0, one per tap after
+xrf1 FB rf1 VSS rhigh w=0.5u l=264.61u
+xrf2 rf1 rf2 VSS rhigh w=0.5u l=264.61u
+xrf3 rf2 rf3 VSS rhigh w=0.5u l=264.61u
+xrf4 rf3 rf4 VSS rhigh w=0.5u l=264.61u
+xrf5 rf4 rf5 VSS rhigh w=0.5u l=264.61u
+xrf6 rf5 rf6 VSS rhigh w=0.5u l=264.61u
+xrf7 rf6 tap0 VSS rhigh w=0.5u l=264.61u
+xrf8 tap0 tap1 VSS rhigh w=0.5u l=264.61u
+xrf9 tap1 tap2 VSS rhigh w=0.5u l=264.61u
+xrf10 tap2 tap3 VSS rhigh w=0.5u l=264.61u
+xrf11 tap3 tap4 VSS rhigh w=0.5u l=264.61u
+xrf12 tap4 tap5 VSS rhigh w=0.5u l=264.61u
+xrf13 tap5 tap6 VSS rhigh w=0.5u l=264.61u
+xrf14 tap6 tap7 VSS rhigh w=0.5u l=264.61u
 * 263 kohm a gate at VCM at ss, the conducting gate always at VCM; the small gate keeps its leakage into IN
 * near 8 pA at ff and 70 C
 xtapn0 tap0 T0 IN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

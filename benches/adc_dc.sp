@@ -4,11 +4,13 @@ orgel-pore SAR ADC: code differences among three DC inputs, cap DAC, comparator 
 .include ../analog/comparator.spice
 .include sg13g2_stdcell.spice
 
-* Inputs about VCM, one conversion each. An input changes while the array converts the one before it, so
-* each reading is the first after a change and the bottom plates start from the last code. The zero
-* conversion ends at 258 us, the three readings at 308, 358 and 408 us.
+* Inputs about VCM, one conversion each. The controller image of this testbench converts from the first
+* frame (k = 0 at 4.5 us), so the zero conversion ends at 52.5 us and the three readings at 102.5, 152.5
+* and 202.5 us. An input changes while the array converts the one before it, so each reading is the first
+* after a change and the bottom plates start from the last code.
 .param vlow=-0.3 vmid=0.01 vhigh=0.3
-.param tmid=302u thigh=352u tend=410u
+.param tmid=96u thigh=146u tend=203.5u
+.csparam tstop={tend}
 
 * SUPPLY AND REFERENCES
 vvdd vdd_s 0 {vdd}
@@ -34,17 +36,19 @@ cin vin 0 4p
 * CLK_CHOP is CLK_SAR divided by 10 outside the ADC, so it moves 2 ns after a CLK_SAR rising edge.
 vclk clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclk clk_s clk_sar 50
-vchop chop_s 0 pulse(0 {vdd} 0.502u 1n 1n 4.999u 10u)
+vchop chop_s 0 pulse(0 {vdd} 4.502u 1n 1n 4.999u 10u)
 rchop chop_s clk_chop 50
 vrst rst_s 0 pwl(0 0 2.2u 0 2.21u {vdd})
 vhigh high 0 {vdd}
 vlow low 0 0
 
 * CONTROLLER
+* orgel_ctrl_adc.vvp is the controller with SETTLE_FRAMES = 0 and ZERO_CONVERSIONS = 1. The inputs come
+* from stiff sources, so the channel's settling frames and averaged zero would only lengthen the run.
 .model tocontrol adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 .model fromcontrol dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n)
 .model probe dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n)
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/orgel_ctrl.vvp"] delay=1n
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/orgel_ctrl_adc.vvp"] delay=1n
 ain [clk_sar clk_chop rst_s comp high low low low low low low low low low]
 + [clk_d chop_d rstn_d comp_d manual_d tin0 tin1 tin2 cin0 cin1 cin2 cin3 cin4 cin5] tocontrol
 * d_cosim lists each vector from its highest bit down
@@ -55,11 +59,10 @@ actrl [cin5 cin4 cin3 cin2 cin1 cin0 tin2 tin1 tin0 manual_d comp_d rstn_d chop_
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] control
 aout [muxv track top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9]
 + [muxv_a track_a top_a b0_a b1_a b2_a b3_a b4_a b5_a b6_a b7_a b8_a b9_a] fromcontrol
-aprobe [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid zero0 zero1 zero2 zero3 zero4 zero5 zero6 zero7 zero8 zero9]
-+ [dout0_p dout1_p dout2_p dout3_p dout4_p dout5_p dout6_p dout7_p dout8_p dout9_p dvalid_p
-+ zero0_p zero1_p zero2_p zero3_p zero4_p zero5_p zero6_p zero7_p zero8_p zero9_p] probe
+aprobe [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid]
++ [dout0_p dout1_p dout2_p dout3_p dout4_p dout5_p dout6_p dout7_p dout8_p dout9_p dvalid_p] probe
 
-* KIT CELLS BETWEEN CONTROLLER AND ADC
+* KIT CELLS BETWEEN CONTROLLER AND ADC, AS IN AFE
 xbmux muxv_k muxv_a vdd 0 sg13g2_buf_1
 xbtrk track_k track_a vdd 0 sg13g2_buf_1
 xbtop top_k top_a vdd 0 sg13g2_buf_1
@@ -73,59 +76,70 @@ xbb6 b6_k b6_a vdd 0 sg13g2_buf_1
 xbb7 b7_k b7_a vdd 0 sg13g2_buf_1
 xbb8 b8_k b8_a vdd 0 sg13g2_buf_1
 xbb9 b9_k b9_a vdd 0 sg13g2_buf_1
-xiclk clk_cmp clk_sar vdd 0 sg13g2_inv_1
 xbcmp comp cmp_out vdd 0 sg13g2_buf_1
+
+* GATED COMPARATOR CLOCK, AS IN AFE
+* The comparator evaluates while CLK_SAR is low and TRACK is low, eleven times a frame.
+xgclk clk_cmp clk_sar track_a vdd 0 sg13g2_nor2_1
+xwclk clk_cmp 0 cparasitic c=10f
 
 * ADC
 xcdac vin vcm vrefp vrefn muxv_k track_k top_k b0_k b1_k b2_k b3_k b4_k b5_k b6_k b7_k b8_k b9_k tp vdd 0 sar_cdac
 xcmp vcm tp clk_cmp cmp_out vdd 0 comparator
 
-* The comparator integrates some 100 aC of charge difference for a tenth of an LSB, so the charge tolerance
-* comes down from 10 fC to 1 fC. With the default, decisions within 1 mV of the threshold came out at random.
-* The voltage tolerance goes up from 1 uV to 10 uV, far below the LSB: nodes held near a rail never met 1 uV
-* while the latch regenerated, and the run stopped with 'timestep too small'.
-.options chgtol=1e-15 vntol=1e-5
-
 * The controller's outputs are low at the operating point, which leaves the top plate floating there.
 .ic v(tp)={vdd/2}
-.tran 0.1u {tend}
+.tran 0.5u {tend}
 
 .control
-* ngspice lowers trtol to 1 whenever XSPICE devices are present, which doubles the time points of
-* every clock edge; keep the analog default instead.
-set xtrtol=7
+* ngspice lowers trtol to 1 whenever XSPICE devices are present. With the analog default of 7 a settled latch
+* flipped within one step after a clock edge at typical. 3 gave the codes of 1 in three quarters of its time.
+set xtrtol=3
 save v(vin) v(vrefp) v(vrefn) v(dvalid_p) v(dout0_p) v(dout1_p) v(dout2_p) v(dout3_p) v(dout4_p)
-+ v(dout5_p) v(dout6_p) v(dout7_p) v(dout8_p) v(dout9_p) v(zero0_p) v(zero1_p) v(zero2_p) v(zero3_p)
-+ v(zero4_p) v(zero5_p) v(zero6_p) v(zero7_p) v(zero8_p) v(zero9_p)
++ v(dout5_p) v(dout6_p) v(dout7_p) v(dout8_p) v(dout9_p)
 run
+
+* ngspice exits normally after an aborted transient, so the run must reach its stop time.
+let ok = 1
+let tlast = time[length(time) - 1]
+if tlast < tstop - 1e-9
+  echo "adc_dc: the transient stopped at $&tlast s"
+  let ok = 0
+end
 
 * CODES
 let dout = v(dout0_p) + 2*v(dout1_p) + 4*v(dout2_p) + 8*v(dout3_p) + 16*v(dout4_p)
 + + 32*v(dout5_p) + 64*v(dout6_p) + 128*v(dout7_p) + 256*v(dout8_p) + 512*v(dout9_p)
-let zero = v(zero0_p) + 2*v(zero1_p) + 4*v(zero2_p) + 8*v(zero3_p) + 16*v(zero4_p)
-+ + 32*v(zero5_p) + 64*v(zero6_p) + 128*v(zero7_p) + 256*v(zero8_p) + 512*v(zero9_p)
 let span = v(vrefp) - v(vrefn)
 
 * READINGS
 * DVALID rises with each result at k = 48, and the result is read half a cycle later. The first result is
 * the zero conversion, then come the three inputs. Input and span are averaged over the tracking cycles
-* k = 30 to 37 before the top plate opens, where no reference current flows.
-meas tran tzero when v(dvalid_p)=0.5 rise=1
-let tzread = tzero + 0.5e-6
-meas tran zero_code find zero at=$&tzread
+* k = 30 to 37 before the top plate opens, where no reference current flows. A failed measure keeps its
+* old value, so each one starts from -1, which no reading can take.
 let codes = vector(3)
 let volts = vector(3)
 let spans = vector(3)
 let frame = 0
 while frame < 3
   let rising = frame + 2
+  let tready = -1
+  let got_code = -1
+  let got_volts = -1
+  let got_span = -1
   meas tran tready when v(dvalid_p)=0.5 rise=$&rising
-  let tread = tready + 0.5e-6
-  let tfrom = tready - 18e-6
-  let tto = tready - 11e-6
-  meas tran got_code find dout at=$&tread
-  meas tran got_volts avg v(vin) from=$&tfrom to=$&tto
-  meas tran got_span avg span from=$&tfrom to=$&tto
+  if tready > 0
+    let tread = tready + 0.5e-6
+    let tfrom = tready - 18e-6
+    let tto = tready - 11e-6
+    meas tran got_code find dout at=$&tread
+    meas tran got_volts avg v(vin) from=$&tfrom to=$&tto
+    meas tran got_span avg span from=$&tfrom to=$&tto
+  end
+  if got_code < 0 or abs(got_code - floor(got_code + 0.5)) > 1e-3 or got_volts < 0 or got_span < 0
+    echo "adc_dc: reading $&frame is missing"
+    let ok = 0
+  end
   let codes[frame] = got_code
   let volts[frame] = got_volts
   let spans[frame] = got_span
@@ -134,27 +148,31 @@ end
 
 * WORST DIFFERENCE
 * Every pair of inputs, against (V2 - V1)/LSB with the span as applied
-let lsb = mean(spans)/1024
-let worst = 0
-let first = 0
-while first < 3
-  let second = first + 1
-  while second < 3
-    let difference = (codes[second] - codes[first]) - (volts[second] - volts[first])/lsb
-    if abs(difference) > abs(worst)
-      let worst = difference
+if ok
+  let lsb = mean(spans)/1024
+  let worst = 0
+  let first = 0
+  while first < 3
+    let second = first + 1
+    while second < 3
+      let difference = (codes[second] - codes[first]) - (volts[second] - volts[first])/lsb
+      if abs(difference) > abs(worst)
+        let worst = difference
+      end
+      let second = second + 1
     end
-    let second = second + 1
+    let first = first + 1
   end
-  let first = first + 1
+  let code_low = codes[0]
+  let code_mid = codes[1]
+  let code_high = codes[2]
+  let lsb_mv = lsb*1e3
+  let code_error_lsb = worst
+  print code_low code_mid code_high lsb_mv
+  print code_error_lsb
+else
+  echo "adc_dc: no code_error_lsb"
 end
-let code_low = codes[0]
-let code_mid = codes[1]
-let code_high = codes[2]
-let lsb_mv = lsb*1e3
-let code_error_lsb = worst
-print zero_code code_low code_mid code_high lsb_mv
-print code_error_lsb
 * In batch mode ngspice would run the .tran card a second time after this block.
 quit
 .endc

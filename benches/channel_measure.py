@@ -13,6 +13,8 @@ STEP_NA = 40.0
 RAIL_CODES = (0, 1023)
 READ_DELAY_S = 0.5e-6  # half a SAR cycle after the strobe, when DOUT is stable
 SETTLE_S = 100e-6  # conversions closer than this to a window's start are not read
+RELEASE_S = 5.21e-6  # RST_N release in the channel bench
+GAIN_CODE = 32
 
 
 class MeasureError(Exception):
@@ -112,10 +114,33 @@ def last_code(frames, start, end, what):
     return inside[-1]
 
 
+def code_changes(signals):
+    """[(time, CODE)] at every change of the DAC code word from RST_N release on."""
+    times = sorted({time for bit in range(6) for time in signals.get(f"code{bit}", ([], []))[0]})
+    changes = [(RELEASE_S, word_at(signals, "code", 6, RELEASE_S))]
+    for time in times:
+        if time <= RELEASE_S:
+            continue
+        code = word_at(signals, "code", 6, time)
+        if code != changes[-1][1]:
+            changes.append((time, code))
+    return changes
+
+
+def gain_tries(signals, done):
+    """Gain steps taken before CAL_DONE: each try takes the DAC code from 0 to 32 twice."""
+    changes = code_changes(signals)
+    steps = sum(1 for (_, before), (time, after) in zip(changes, changes[1:])
+                if before == 0 and after == GAIN_CODE and time < done)
+    return (steps + 1) // 2
+
+
 def figures(signals):
     done = rising_edges(signals, "cal_done")
     if not done:
         raise MeasureError("CAL_DONE never rose: the calibration did not finish within the run")
+    if done[0] <= RELEASE_S:
+        raise MeasureError(f"CAL_DONE rose at {done[0] * 1e6:.2f} us, before RST_N was released at {RELEASE_S * 1e6:.2f} us")
     positive, negative = window(signals, "step_pos"), window(signals, "step_neg")
     if done[0] >= positive[0]:
         raise MeasureError(f"CAL_DONE rose at {done[0] * 1e6:.1f} us, after the first step at {positive[0] * 1e6:.1f} us")
@@ -123,6 +148,8 @@ def figures(signals):
     read = done[0] + READ_DELAY_S
     result = {
         "cal_done_us": done[0] * 1e6,
+        "cal_time_us": (done[0] - RELEASE_S) * 1e6,
+        "gain_tries": gain_tries(signals, done[0]),
         "cal_fail": int(value_at(signals, "cal_fail", positive[0]) == "1"),
         "zero_code": word_at(signals, "zero", 10, read),
         "trim_code": word_at(signals, "trim", 3, read),
@@ -154,6 +181,14 @@ def main(argv=None):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if result["gain_tries"] == 0:
+        print("channel_measure: error: the DAC code never went from 0 to 32 before CAL_DONE, so no gain step ran",
+              file=sys.stderr)
+        return 1
+    if result["gain_tries"] > 1:
+        print(f"channel_measure: error: the calibration took {result['gain_tries']} gain steps, and without a pore "
+              "event in the bench one must do", file=sys.stderr)
+        return 1
     if result["cal_fail"]:
         print("channel_measure: error: CAL_FAIL is high, so the calibration result is not valid", file=sys.stderr)
         return 1

@@ -7,6 +7,8 @@ orgel-pore TIA transimpedance at DC, trim code chosen by the controller's rule
 
 * The chopper is held static in one phase per operating point; both phases are run and the worse is printed.
 .param phase=1 trim=0 code5=0 itest=0
+* share of the DAC reference current stolen at IREF, to run the trim rule with a low code-32 current
+.param dacref_low=0
 .param gpore=20n
 
 * SUPPLY AND REFERENCES
@@ -59,7 +61,9 @@ vd5 d5 0 {code5*vdd}
 vdb5 db5 0 {(1-code5)*vdd}
 
 * CHANNEL FRONT END, CAP DAC TRACKING AS LOAD
-xbias ibias ib_ota ib_dac vdd 0 bias
+xbias ibias ib_ota ib_bias vdd 0 bias
+vdacref ib_bias ib_dac 0
+fdacref ib_dac 0 vdacref {dacref_low}
 xtia in out out vcm ib_ota p1 p1b p2 p2b t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vdd 0 tia_core
 xdac in vcm ib_dac lo lo lo lo lo d5 hi hi hi hi hi db5 vdd 0 baseline_dac
 xcdac out vcm vrefp vrefn lo hi hi lo lo lo lo lo lo lo lo lo lo tp vdd 0 sar_cdac
@@ -96,7 +100,7 @@ foreach ph 1 2
 
   * smallest trim whose Rf is at least 7.5 Mohm
   let t = 0
-  while step*(8 + t) lt 1229
+  while step*(7 + t) lt 1076
     if t ge 7
       break
     end

@@ -100,7 +100,7 @@ if abs(v(in) - v(vcm)) gt 20e-3
 end
 let step = floor((v(out) - $out_code0)/(0.8/1024) + 0.5)
 let t = 0
-while step*(8 + t) lt 1229
+while step*(7 + t) lt 1076
   if t ge 7
     break
   end

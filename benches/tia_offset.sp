@@ -96,7 +96,7 @@ if abs(v(in) - v(vcm)) gt 20e-3
 end
 let step = floor((v(out) - $out_code0)/(0.8/1024) + 0.5)
 let t = 0
-while step*(8 + t) lt 1229
+while step*(7 + t) lt 1076
   if t ge 7
     break
   end
@@ -106,14 +106,15 @@ set trim = $&t
 echo trim_code = $trim
 alterparam trim = $trim
 alterparam code5 = 0
-alterparam itest = 4e-9
+
+* A sweep, because a fresh operating point at -4 nA failed in a slow-corner mismatch sample
 reset
-op
-set out_pos = $&v(out)
-alterparam itest = -4e-9
-reset
-op
-let rf = ($&v(out) - $out_pos)/8e-9
+dc itest 4e-9 -4e-9 -2e-9
+let gap = abs(v(in) - v(vcm))
+if vecmax(gap) gt 20e-3
+  echo error: the operating point left the virtual ground
+end
+let rf = (v(out)[4] - v(out)[0])/8e-9
 set rf = $&rf
 let rfm = rf/1e6
 echo transimpedance_mohm = $&rfm

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design by engineers who had only the requirements and the plan, and each fault below was shown
-with a worked case. A second reading of the plan and the specification added cases R2-1 to R2-4, which nothing had simulated.
+The plan was reviewed before design from the requirements and the plan alone, and each fault below was shown with a worked
+case. A second reading of the plan and the specification added cases R2-1 to R2-4, which nothing had simulated.
 The last column names the test or run of this project that covers each row, or the pending key where its part is not built yet.
 
 Findings of the first review
@@ -21,7 +21,8 @@ Findings of the first review
      - high
      - A fixed 7.5 Mohm rhigh resistor spans 0.68 to 1.33 times nominal over its corners and 0 to 70 C, so it reads
        5.1 Mohm fast and 10.0 Mohm slow, outside 5.5 to 9.5 Mohm.
-     - Rf is a tapped string of 6.0 Mohm and seven 0.75 Mohm segments, and the start-up gain step chooses the tap.
+     - Rf is a tapped string, and the start-up gain step chooses the tap. Since R1-4 it is 14 equal segments of 6/7 Mohm,
+       6.0 to 12.0 Mohm.
      - ``tia_gain`` and ``channel`` (``gain_mohm``) at every corner
    * - DR-1
      - high
@@ -38,7 +39,7 @@ Findings of the first review
    * - DR-3
      - medium
      - Weak-inversion unit sinks of 4 um2 give a 15-to-16 carry step of 0.98 nA at 3 sigma and a residual of -0.77 nA.
-     - Unit sinks of at least 25 um2.
+     - Unit sinks of at least 25 um2 (104 um2 since R1-4).
      - Unit size in ``analog/baseline_dac.spice``; the 20-sample carry-step run feeds the model, pending as
        ``orgel_pore:spec:baseline_residual``
    * - DR-4
@@ -116,11 +117,132 @@ Cases of the second reading
    * - R2-4
      - medium
      - With U = 2 codes a 3-sigma carry step of 0.69 nA and 200 uV of offset leave a residual of -0.53 nA.
-     - U is 3 codes, which keeps the residual within about +-0.44 nA.
-     - ``rtl/orgel_ctrl.sv`` (U = 3), ``tests/rtl``; the model run with the 3-sigma step is pending as
+     - U is 3 codes, which keeps the residual within about +-0.44 nA. R1-4 replaced U by a window of 3/5 of the measured
+       DAC step with larger units.
+     - ``rtl/orgel_ctrl.sv``, ``tests/rtl``; the model run with the 3-sigma step is pending as
        ``orgel_pore:spec:baseline_residual``
 
 Checked and found sound by the first review: the signs through the chain, the trim's reach at every crossing, the output span
 for +-40 nA, the gain step's span of 83 to 163 codes, kT/C, the cap DAC's MSB mismatch, a 2 fF unit at the MIM minimum,
 comparator noise, the phase margin estimate, CAL_FAIL at CODE 63 and on rail codes, rhigh flicker noise and voltage coefficient,
 and the power plan.
+
+Review of the first channel
+---------------------------
+
+The first cut of the whole channel was read as a whole (netlists, benches, controller and documents) and its failing decks
+were rerun in short copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 32 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1-1
+     - high
+     - The channel stops at 303 us at slow and at 1057.5 us at typical, and every adc_dc sample at slow stops, each on
+       "timestep too small" during a comparator decision.
+     - Found: a Newton iterate diverges during the end of a decision, PSP 103.6's gate-channel terms overflow to NaN, and
+       ngspice's OSDI interface restarts every retry from that iterate (design notes). The latch, tail and isolating
+       inverters moved to 0.26 um, which cuts the stops at slow more than tenfold. No circuit change bounds an iterate, so
+       the failure is rarer, not gone.
+     - R1-1-RESULT
+   * - R1-2
+     - medium
+     - adc_dc clocks the comparator 50 times a frame without afe's gated clock, and prints -2046 built from placeholders
+       when its readings fail.
+     - The bench drives the comparator as ``afe`` does (``sg13g2_nor2_1`` of CLK_SAR and TRACK, 10 fF on the gated clock,
+       kit buffers on every control). No figure is printed unless the run reached its stop time, every measure succeeded
+       and every code is a whole number.
+     - ``tests/test_adc_dc.py`` (the run ends between the second and third readings, reading 2 is named missing and no
+       figure is printed)
+   * - R1-3
+     - high
+     - A 5 nA blockade over the code-32 conversion alone passes the drift check and loads TRIM 0 with CAL_FAIL low.
+     - The gain step reads DAC 0, 32, 0, 32, and both pairs must agree within 2 codes.
+     - ``tests/rtl`` (one code-32 reading blocked: retried, correct trim). A pore blocked at both zero readings and open
+       at both code-32 readings reads as a smaller gain and stays a listed miss of the testbench.
+   * - R1-4
+     - high
+     - At fast the rule picks the last trim code with 5% to spare, and a code-32 current 3% low finds no code. The 3-code
+       window bounds the residual only below 0.43 nA before noise and the carry step.
+     - 14 equal 6/7 Mohm segments (6.0 to 12.0 Mohm), TRIM 7 kept while it gives at least 5.5 Mohm, DAC units of
+       104 um2, and the baseline rule and budget below.
+     - ``tia_gain`` at fast with the DAC reference 3% low (row ``transimpedance_dacref_low``: trim 6, 7.57 Mohm),
+       ``tests/rtl`` (no-code cases at 3.6 and 2.6 Mohm, window edges, residual sweep)
+   * - R1-5
+     - medium
+     - All 20 typical offset samples are positive (mean 61 uV, worst 177 uV).
+     - The gate-leakage balance xm9 has 19 fingers. Charge injection, phase skew, dead time and CH2/CH3 were tried and
+       were not the cause.
+     - ``tia_offset`` at typical, 20 samples: -43 to 83 uV, mean 9.6 uV. Slow: -44 to 115 uV, mean 23 uV. Fast: -346 to
+       108 uV, six samples outside +-200 uV (``make offset-corners``, recorded in the front-end notes)
+   * - R1-6
+     - medium
+     - The noise at DAC code 30 reads 8.5 to 9.1 pArms where shot noise of 15 nA gives 3.1.
+     - The reference chain, common to every unit, runs at 20 nA on larger gates.
+     - ``tia_noise`` ``noise_code30_parms``: 6.72, 7.07 and 6.46 pArms. The aim of 5 pArms is not met; it needs about
+       31000 um2 of reference
+   * - R1-7
+     - medium
+     - The channel bench leaves no room for a gain retry before its +40 nA step.
+     - A timer beside the controller starts the steps 92 CLK_SAR cycles after CAL_DONE and ends the run after them.
+     - ``channel`` prints ``gain_tries`` and ``cal_time_us`` and fails on a retry
+   * - R1-8
+     - low
+     - Two tests cannot fail as named, the NO_WAIT build accepts any outcome, ``make test`` fails on a fresh machine and
+       unmeasured rows read "not met".
+     - The settled-window test plants its value in the last strobe, a time-out fails, the NO_WAIT build asserts a gain
+       read 20 to 35% short with a silently wrong trim, ``make test`` installs its requirements, and the documents say
+       "not measured".
+     - ``tests/test_channel_measure.py``, ``tests/test_rtl.py``, ``tests/rtl`` (NO_WAIT build)
+   * - R1-9
+     - medium
+     - The DAC's reference loop oscillated before its fix, and no row shows its stability.
+     - IREF carries 12 pF since the larger units (1.1% undershoot on a 5% step at slow in a scratch run).
+     - Not built: the ``dac_loop`` bench is pending as ``orgel_pore:spec:dac_stability``
+
+Residual budget of the baseline search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search raises CODE from 0 and stops at the first code whose converted baseline, ZERO (the mean of four conversions of
+VCM) minus DOUT, is at most 3/5 of one DAC step as measured by the gain step. A reading within 2 codes of that window is
+decided on the mean of four conversions. The residual then lies between the window minus the largest step and the window,
+widened by the errors of the decision. Figures in nA, at the lowest trimmed Rf of about 7.2 Mohm (one LSB is 0.108 nA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Upper end
+     - Lower end
+   * - window, 3/5 of a 0.515 nA step (3% scale error)
+     - +0.309
+     - +0.309
+   * - largest step, 15-to-16 carry at 3 sigma with 104 um2 units and the 3% scale error
+     -
+     - -0.610
+   * - rounding of the means, 0.4 LSB with the comparator's noise as dither
+     - +0.043
+     - -0.043
+   * - comparator noise, 3 sigma of the difference of two means of four
+     - +0.043
+     - -0.043
+   * - TIA offset, 3 sigma of about 150 uV at the output
+     - +0.021
+     - -0.021
+   * - total, terms added
+     - +0.416
+     - -0.408
+   * - total, the three independent error terms added in quadrature
+     - +0.373
+     - -0.365
+
+Added linearly the budget leaves 0.08 to 0.09 nA to the +-0.5 nA limit, and in quadrature 0.13 nA. The controller's
+testbench sweeps baselines from 0 to 15 nA in 0.25 nA steps at 7.2, 7.5 and 8.6 Mohm with 0.25 mVrms of comparator noise and
+a 0.61 nA carry step, and its worst residual is 0.365 nA. The model run of the residual row (pending as
+``orgel_pore:spec:baseline_residual``) is the check of this budget.

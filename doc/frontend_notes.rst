@@ -3,8 +3,8 @@ Front end: engineering notes
 
 The front end is a chopper-stabilised resistive-feedback TIA (``tia_core``), its bias (``bias``), the chopper
 phase generator (``chop_clkgen``) and the 6-bit baseline DAC (``baseline_dac``). Every size comes from
-``sizing/size_frontend.py``, which reads the gm/ID, switch and delay tables and prints each device group with its
-reason. ``size_frontend.py --check`` compares those sizes, and the kit's junction rule for as/ad/ps/pd, with the
+``sizing/size_frontend.py``, which reads the gm/ID, switch, delay and flicker tables of ``sizing/tables.py`` and
+prints each device group with its reason. ``size_frontend.py --check`` compares those sizes, and the kit's junction rule for as/ad/ps/pd, with the
 netlists.
 
 TIA
@@ -22,11 +22,14 @@ The OTA is a two-stage Miller amplifier with three choppers.
 * Each branch is an NMOS cascode over a sink of four 0.15/10 um devices in series. CH3 swaps the two sinks under
   the cascodes, at the low-impedance nodes ``e1`` and ``e2``. Pair offset and load offset are both modulated.
 * The second stage is a replica of 20 load fingers at 1 uA, so ``x`` equals ``gl`` at every corner. A copy of
-  its gate structure (18 fingers, drain on VDD) hangs on ``gl`` to balance the gate leakage of the two nodes.
+  its gate structure (19 fingers, drain on VDD) hangs on ``gl`` to balance the gate leakage of the two nodes.
 * Cc is 3.56 pF with a 1.3 Mohm rhigh in series. GBW is 65 kHz at typical and the loop crosses near 19 kHz.
 
-Rf is fifteen equal rhigh segments of 0.75 Mohm (0.5 x 231.52 um): eight from FB to tap 0 and one per tap after.
-The selector connects IN to tap k, so Rf = 6.0 + 0.75 k Mohm and the conducting gate always sits at VCM. Its
+Rf is fourteen equal rhigh segments of 6/7 Mohm (0.5 x 264.61 um): seven from FB to tap 0 and one per tap after.
+The selector connects IN to tap k, so Rf = 6/7 (7 + k) Mohm, 6.0 to 12.0 Mohm at typical, and the conducting gate
+always sits at VCM. The segment length comes from the kit's rhigh model (effective width w - 0.08 um and 80 ohm um
+at each end), as every rhigh of the block does. With eight 0.75 Mohm segments to tap 0 the fast corner needed the
+last code with 5% to spare; now trim 7 reads 8.15 Mohm at fast and trim 0 still 8.39 Mohm at slow. Its
 transmission gates are 0.3/0.13 um: 263 kohm at the slow corner, absorbed by the trim, and little gate leakage
 into IN. Cf is 4 pF from FB to IN.
 
@@ -42,44 +45,46 @@ into IN. Cf is 4 pF from FB to IN.
    * - second stage
      - 1 uA
    * - leakage balance on ``gl``
-     - 0.9 uA
+     - 1.0 uA
    * - bias (IBIAS, OTA leg, DAC legs)
-     - 1.21 uA
+     - 1.32 uA
    * - TIA, bias and DAC from VDD
-     - about 3.4 uA (4.1 uW)
+     - about 3.6 uA (4.3 uW)
 
 Bias and DAC
 ------------
 
-IBIAS enters a stacked NMOS diode of ten 2/10 um fingers under 2/2 um cascodes. One finger sinks IB_OTA (100 nA)
-and one sinks 100 nA from a PMOS diode of ten fingers, whose single-finger copy sources the DAC's 10 nA. The PMOS
-fingers are two 2/10 um devices in series to keep the copy within 0.6% as its drain moves.
+IBIAS enters a stacked NMOS diode of ten 2/10 um fingers under 2/2 um cascodes. One finger sinks IB_OTA (100 nA).
+Two fingers sink 200 nA from a PMOS diode of 40 fingers, and four fingers of that diode source the DAC's 20 nA. The
+PMOS fingers are 2/10 um devices stacked four high, in the diode and in the copy alike. Every copy keeps its
+diode's structure: an NMOS leg stacked three high under the single-device diode read 4 to 5% low.
 
-A DAC unit is four 0.65/10 um NMOS in series (26 um2). A single device of that area leaks about 1 nA at zero Vgs
-at ff and 70 C, so it cannot be held at 0.5 nA. The reference is 20 units as fingers under a cascode whose gate
-is VCM. A follower of seven 0.15/10 um devices drives the gate line from IREF, so the reference runs saturated
-with its drain near VCM, where the units' drains sit. A diode-connected reference would sit at a few mV of Vds
-at ff and 70 C. 1.5 pF on IREF makes the reference loop settle in about 30 us with under 8% overshoot.
+A DAC unit is four 1.3/20 um NMOS in series (104 um2), the W/L of the former 26 um2 unit, so Vgs and the margin over
+the leakage floor at ff and 70 C are unchanged. A bit is simulated as one stack of four devices, each as wide as the
+bit's 2^k units side by side (``ng`` = 2^k). The kit scales each device's mismatch by 1/sqrt(W L), so a bit's
+current draws the statistics of its units' sum, with 24 devices in place of 252. The reference is one such stack of
+40 unit fingers under a cascode whose gate is VCM. A follower of seven 0.15/10 um devices drives the gate line from
+IREF, so the reference runs saturated with its drain a cascode Vgs below VCM, where the units' drains sit. At fast
+IREF falls to 0.38 V and the cascode enters triode, which is why the fast corner reads highest below.
 
-The code-32 current against IBIAS (nominal 16 nA per uA) was measured with both blocks:
+The gate line now carries about 10700 um2 of gate. With the former 1.5 pF on IREF the loop rang, so IREF carries
+12 pF. A 5% step of the reference current, in a scratch deck of ``bias`` and ``baseline_dac`` at code 32,
+undershoots by 1.1% at slow and 0.6% at typical and settles without overshoot at fast, with a time constant near
+80 us. 4.5 pF gave 32% at slow. The ``dac_loop`` bench will state the phase margin.
 
-.. list-table:: Code-32 ratio to nominal
+The code-32 current (nominal 16 nA) from the same scratch deck, with IN held at VCM:
+
+.. list-table:: Code-32 current, schematic, nominal devices
    :header-rows: 1
 
    * - typical
      - slow
      - fast
-     - ss 70 C
-     - ff 0 C
-     - ff 1.08 V 70 C
-   * - 0.999
-     - 1.010
-     - 1.026
-     - 1.006
-     - 0.982
-     - 1.008
+   * - 16.12 nA
+     - 16.26 nA
+     - 16.41 nA
 
-The three sign-off corners stay within 2.6%. Across the crossings the spread is 4.4%.
+The trim rule takes its yardstick from this current, so every 1% here moves the trimmed Rf by 1%.
 
 Chopper phases
 --------------
@@ -94,12 +99,14 @@ Benches
 Each bench holds the TIA, the bias, the DAC and the cap DAC as its load, with the pore model (bias source at
 VCM + 0.3 V, 20 nS, 10 pF) and a test current on IN. The trim code is chosen as the controller chooses it: at
 trim 0 the DAC's code 0 and code 32 are converted with LSB = 0.8 V/1024, and the smallest t with
-D (8 + t) >= 1229 is taken. Every operating point is started from mid-rail nodesets and is checked to hold IN
+D (7 + t) >= 1076 is taken, or 7 if none. Every operating point is started from mid-rail nodesets and is checked to hold IN
 within 20 mV of VCM, which a static phase with mismatch stays inside and a railed solution does not. A bare
 operating point failed or railed at the slow corner without them.
 
 * ``tia_gain``: transimpedance from the DC transfer at +4 nA and -4 nA, the chopper static, both phases run and
-  the phase nearer a limit printed.
+  the phase nearer a limit printed. Its parameter ``dacref_low`` steals that share of the bias block's DAC current
+  at IREF through a bench current-controlled source, so the trim rule can be run with a low code-32 current
+  (``signoff sim signoff/orgel_pore.toml tia_gain --corner fast --at dacref_low=0.03``).
 * ``tia_noise``: ``.noise`` with the chopper static in each phase, the pore conductance noiseless, DAC at code 0.
   It also prints Cx from the operating point's capacitances, the CH1 term sqrt(8 k T fchop Cx B) and the figure
   at code 30.
@@ -108,12 +115,13 @@ operating point failed or railed at the slow corner without them.
   code and at trim 0, which calibration uses. In the holding case the top plate stays on VCM so that the
   operating point exists.
 * ``tia_offset``: 240 us of transient with the 100 kHz clock through a kit buffer; TIA_OUT - VCM averaged over
-  10 whole periods after 140 us. A current equal to the pore's bias current at zero offset is sunk from IN, so
+  10 whole periods after 140 us. Rf for the referral comes from a DC sweep of the test current from +4 nA to
+  -4 nA: a fresh operating point at -4 nA failed in one slow-corner mismatch sample, and the deck printed a
+  negative transimpedance. A run takes about a minute, and the row's 20 samples took 531 s on three cores. A current equal to the pore's bias current at zero offset is sunk from IN, so
   the output moves only by the offset, which is referred to the input through 1 + Rf gpore.
 
-The rhigh segments make thermal noise in ``.noise``: at typical each segment gives 4.9 uVrms at the output over
-10 Hz to 2 kHz against 4.97 uVrms from sqrt(4 k T R B), and the ten segments in use give 2.07 pArms at the input
-against 2.10 pArms from 4 k T/Rf.
+The rhigh segments make thermal noise in ``.noise``: at typical one 6/7 Mohm segment alone (857.15 kohm in the
+operating point) gives 5.31 uVrms over 10 Hz to 2 kHz, as sqrt(4 k T R B) does, in a scratch deck of one segment.
 
 .. list-table:: Results, schematic (signoff sim), nominal unless stated
    :header-rows: 1
@@ -125,56 +133,132 @@ against 2.10 pArms from 4 k T/Rf.
    * - trim code
      - 2
      - 0
-     - 7
+     - 6
    * - code difference at trim 0
-     - 124
-     - 175
-     - 86
+     - 125
+     - 176
+     - 87
    * - transimpedance (MOhm)
-     - 7.526
+     - 7.741
      - 8.385
-     - 7.641
+     - 7.568
    * - noise, 10 Hz to 2 kHz (pArms)
-     - 3.20
+     - 3.15
      - 3.21
-     - 3.36
+     - 3.38
    * - Cx (fF) and CH1 term (pArms)
      - 169, 1.06
      - 170, 1.01
      - 168, 1.13
    * - noise at code 30 (pArms)
-     - 8.80
-     - 9.11
-     - 8.47
+     - 6.72
+     - 7.07
+     - 6.46
    * - phase margin, worst case (deg)
-     - 84.0
-     - 102.5
-     - 61.5
+     - 83.6
+     - 102.0
+     - 61.1
    * - unity-gain frequency of that case (kHz)
-     - 19.8
-     - 25.4
-     - 17.5
+     - 19.7
+     - 25.1
+     - 17.4
    * - offset with chopping (uV)
-     - 41
-     - 28
-     - -21
-   * - offset, two mismatch samples (uV)
-     - 59, 75
-     - 35, 39
-     - -137, 116
+     - 2.4
+     - 15.2
+     - -20.4
+   * - offset, 20 mismatch samples (uV)
+     - -43.0 to 83.1
+     - -44.2 to 114.5
+     - -345.8 to 107.5
+   * - mean and sigma of those samples (uV)
+     - 9.6, 34.6
+     - 22.8, 36.7
+     - -119.7, 122.7
 
-The worst phase-margin case is trim 0 with the cap DAC tracking at every corner. The 20-sample offset run was
-not made; the two samples a corner above are the only mismatch runs.
+The worst phase-margin case is trim 0 with the cap DAC tracking at every corner. At fast with ``dacref_low=0.03``
+the code difference falls to 84 and trim 6 still meets the rule (7.57 Mohm). With ``dacref_low=0.05``, a code-32
+current 2.4% below nominal at fast, it reads 82 and trim 7 meets it at 8.15 Mohm.
+
+Offset
+------
+
+The first cut's 20 typical samples were all positive (mean 61 uV). Nominal devices gave +41 uV at typical, +28 uV
+at slow and -21 uV at fast, so most of it was systematic. We took it apart at typical with the nominal
+``tia_offset`` deck in scratch copies:
+
+* Ideal chopper phases with P1B exactly on P1, and with no dead time at all, moved it by under 1 uV. The P1B lead
+  is harmless.
+* CH1 at twice the width moved it by 1.4 uV, so CH1's charge injection is not the cause. CH2 or CH3 at half the
+  width moved it by under 1 uV.
+* The leakage balance moved it by 39 uV a finger: 18 fingers gave +41 uV, 19 gave +2.4 uV and 20 gave -36 uV.
+  The gate current on ``x`` (xm6) is about 0.96 nA at typical, and ``gl`` carried 36 pA less.
+* With xm9's drain on VCM rather than VDD the offset moved by 6 uV at typical and 25 uV at fast, so the drain's
+  level is not what makes the balance drift with the corner.
+* Chopping at 50 kHz rather than 100 kHz halved a part of about 30 uV at typical and slow, which is therefore a
+  charge effect proportional to the clock rate. We did not locate it among the switches above.
+
+xm9 now has 19 fingers. Nominal devices read +2.4, +15.2 and -20.4 uV at the three corners.
+
+At fast the nominal run has two steady states. Two netlists that differ only in whether xm9's junction areas are
+given or computed by the kit (the same values, the same operating point to six digits) settle to -20 uV and
+-136 uV and stay there for 24 periods. The difference is 2e-4 of the output level. The same two runs with
+``option reltol=1e-5`` before the transient gave the same two values, so the cause is not settled, and fast-corner
+offsets below about 150 uV are within the transient's own error.
+
+The 20 samples at typical read -43.0 to 83.1 uV (mean 9.6 uV, sigma 34.6 uV), at slow -44.2 to 114.5 uV
+(mean 22.8 uV, sigma 36.7 uV). At fast they read -345.8 to 107.5 uV (mean -119.7 uV, sigma 122.7 uV), and six lie outside +-200 uV. That spread is three and a half
+times the typical one, but the two nominal states above are 116 uV apart, so the fast samples cannot be told from the
+transient's error until the fast run is tightened.
+
+The samples at slow and fast run with one command, for a make target::
+
+    signoff sim signoff/orgel_pore.toml tia_offset --corner slow,fast -j 3 --out build/signoff/tia_offset_corners
+
+DAC noise at code 30
+--------------------
+
+At code 30 the DAC sinks 15 nA, whose shot noise is 3.1 pArms. A ``.noise`` of ``bias`` and ``baseline_dac``
+alone at typical, IN held at VCM, listed the contributions. With the first cut's 10 nA chain it read 8.2 pArms:
+the shot noise of the 10 nA PMOS copy (4.5 pArms over its two devices) and of the DAC reference (about
+3.7 pArms), the flicker of the copy (3.1 pArms) and of the 100 nA NMOS leg (2.5 pArms). Each of these is common
+to every unit and scales with the code.
+A weak-inversion device's relative flicker falls only with its area and its relative shot noise only with its
+current, so the chain now runs at 20 nA from a 200 nA leg on larger gates, and the same deck reads 5.9 pArms. With
+the TIA the bench reads 6.5 to 7.1 pArms (table above).
+
+5 pArms at code 30 leaves about 2.3 pArms for the chain beside the TIA's 3.2 and the units' own 3.1. The shot
+noise alone then needs every stage of the chain at 150 nA or more, which at the unit's density is a reference of
+300 unit fingers (31000 um2 of gate), a gate-line pole that the follower cannot drive, and a reference capacitor
+of tens of pF. An RC filter on the gate line needs its corner near 10 Hz to help in a 10 Hz to 2 kHz band, a
+time constant near 16 ms (1.6 Gohm on 10 pF), which rhigh cannot give in a sensible area. We stopped at 20 nA.
+
+Flicker constants
+-----------------
+
+``sizing/tables.py`` runs a ``.noise`` of one diode-connected 5/5 um device a polarity at the input pair's
+density (25 nA) and writes ``flicker.csv``. The gate-referred flicker at 1 Hz is the 1 Hz density less the white
+floor taken from the 10 Hz density. ``size_frontend.py`` reads it:
+
+.. list-table:: Flicker constants, V2 um2/Hz at 1 Hz
+   :header-rows: 1
+
+   * - corner
+     - NMOS
+     - PMOS
+   * - typical
+     - 1.96e-10
+     - 5.37e-10
+   * - slow
+     - 1.86e-10
+     - 5.21e-10
 
 Open items
 ----------
 
-* The offset row runs its 20 mismatch samples at the typical corner, where they read 2.7 to 176.6 uV in the CI
-  run. The spread at the fast corner is wider: two samples read -137 and +116 uV. Gate leakage at ff and 70 C
-  (the replica's finger edges on ``x`` and their copy on ``gl``, the conducting switches on IN) is the likely
-  cause, because typical and slow samples stay within 75 uV.
-* Noise at code 30 is 8.5 to 9.1 pArms against the 3.1 pArms of shot noise alone. The flicker of the 10 nA copy
-  in the bias block, the NMOS legs and the DAC reference dominates; larger, longer devices in that path are the
-  remedy.
+* Noise at code 30 is 6.5 to 7.1 pArms against the aim of 5 pArms (see above).
+* The offset's clock-rate part (about 30 uV at typical and slow) is not located, and the fast corner's transient
+  error is as large as the figure.
+* At fast the follower no longer lifts IREF above VCM and the code-32 current reads 2.6% high, close to the 3%
+  allowance.
 * The phase margin exceeds 90 degrees at the slow corner, where the rhigh zero falls below the crossover.
-* The code-32 ratio spreads 4.4% across the crossings (2.6% over the three corners).
+* The ``dac_loop`` bench, which states the reference loop's phase margin, is not built.

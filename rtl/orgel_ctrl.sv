@@ -2,14 +2,19 @@
 `timescale 1ns/1ps
 
 module orgel_ctrl #(
-  parameter int SETTLE_FRAMES    = 4,
-  parameter int WAIT_FRAMES      = 4,
-  parameter int STEP_WAIT_FRAMES = 2,
-  parameter int GAIN_TOLERANCE   = 2,
-  parameter int GAIN_TRIES       = 3,
-  parameter int GAIN_TARGET      = 1229,  // 8 x 7.5 Mohm x 16 nA in LSB of 0.8 V / 1024, rounded up
-  parameter int U_CODES          = 3,
-  parameter int NEGATIVE_LIMIT   = 8
+  parameter int SETTLE_FRAMES       = 4,
+  parameter int WAIT_FRAMES         = 4,
+  parameter int STEP_WAIT_FRAMES    = 2,
+  parameter int ZERO_CONVERSIONS    = 4,
+  parameter int GAIN_TOLERANCE      = 2,
+  parameter int GAIN_TRIES          = 3,
+  parameter int GAIN_TARGET         = 1076,  // 7 x 7.5 Mohm x 16 nA in LSB of 0.8 V / 1024, rounded up
+  parameter int GAIN_FLOOR          = 789,   // the same for 5.5 Mohm
+  parameter int WINDOW_NUM          = 3,
+  parameter int WINDOW_DEN          = 5,
+  parameter int CONFIRM_BAND        = 2,
+  parameter int CONFIRM_CONVERSIONS = 4,
+  parameter int NEGATIVE_LIMIT      = 8
 ) (
   input  logic       CLK_SAR,
   input  logic       CLK_CHOP,
@@ -44,20 +49,28 @@ module orgel_ctrl #(
   localparam logic [9:0] RAIL_HIGH = 10'h3ff;
   localparam logic [5:0] CODE_MAX  = 6'd63;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [1:0] {
     ZERO_STEP,
-    GAIN_BEFORE,
     GAIN_STEP,
-    GAIN_AFTER,
     BASELINE,
     RUN
   } step_t;
 
-  step_t      step;
-  logic [7:0] frames_left;
-  logic [3:0] tries;
-  logic [9:0] a0, a32;       // zero-code and code-32 readings of the gain step
-  logic       manual, mode_taken;
+  step_t       step;
+  logic [7:0]  frames_left;
+  logic [3:0]  tries;
+  logic [3:0]  count;           // conversions taken in this step or at this CODE
+  logic [9:0]  zero_first;      // gain step readings, in the order 0, 32, 0, 32
+  logic [9:0]  step_first;
+  logic [9:0]  zero_second;
+  logic [15:0] unit_product;    // gain_sum x (7 + TRIM), 448 times one DAC unit step in codes
+  logic        confirming;
+  logic        manual, mode_taken;
+
+  localparam int SUM_BITS = 10 + $clog2(ZERO_CONVERSIONS > CONFIRM_CONVERSIONS ? ZERO_CONVERSIONS : CONFIRM_CONVERSIONS);
+
+  logic [SUM_BITS-1:0] zero_sum;
+  logic [SUM_BITS-1:0] reading_sum;  // conversions at one CODE near the window's edge
 
   // RESET RELEASE
   logic [1:0] reset_sync;
@@ -141,47 +154,82 @@ module orgel_ctrl #(
     else if (cycle == LAST_BIT)            TOP <= 1'b1;
 
   // GAIN TABLE
-  logic signed [10:0] gain_step, drift, residual;
-  logic        [2:0]  trim_pick;
-  logic               trim_found;
-  logic               rail, drifted;
+  // The gain is the mean of the two code differences, kept doubled as gain_sum. The rule
+  // gain x (7 + t) >= GAIN_TARGET becomes gain_sum >= ceil(2 GAIN_TARGET / (7 + t)), which needs no multiplier.
+  logic signed [11:0] gain_sum;
+  logic signed [10:0] zero_drift, step_drift;
+  logic        [2:0]  trim_pick, trim_load;
+  logic               trim_found, gain_usable, readings_agree, gain_retry, gain_accept, rail;
 
-  assign gain_step = $signed({1'b0, a32}) - $signed({1'b0, a0});
-  assign drift     = $signed({1'b0, decided}) - $signed({1'b0, a0});
-  assign residual  = $signed({1'b0, ZERO}) - $signed({1'b0, decided});
-  assign rail      = (decided == 10'd0) || (decided == RAIL_HIGH);
-  assign drifted   = (drift > GAIN_TOLERANCE) || (drift < -GAIN_TOLERANCE);
+  assign gain_sum   = 12'(int'(step_first) - int'(zero_first) + int'(decided) - int'(zero_second));
+  assign zero_drift = 11'(int'(zero_second) - int'(zero_first));
+  assign step_drift = 11'(int'(decided) - int'(step_first));
+  assign rail       = (decided == 10'd0) || (decided == RAIL_HIGH);
 
-  // The rule gain_step x (8 + t) >= GAIN_TARGET is compared as gain_step >= ceil(GAIN_TARGET / (8 + t)),
-  // which needs no multiplier.
+  assign readings_agree = zero_drift <= GAIN_TOLERANCE && zero_drift >= -GAIN_TOLERANCE &&
+                          step_drift <= GAIN_TOLERANCE && step_drift >= -GAIN_TOLERANCE;
+
   always_comb begin
     trim_found = 1'b0;
     trim_pick  = 3'd7;
     for (int t = 7; t >= 0; t--)
-      if (gain_step >= (GAIN_TARGET + 7 + t) / (8 + t)) begin
+      if (gain_sum >= (2 * GAIN_TARGET + 6 + t) / (7 + t)) begin
         trim_found = 1'b1;
         trim_pick  = 3'(t);
       end
   end
 
+  // Short of the target but still above 5.5 Mohm at code 7, the channel is usable and goes on.
+  assign gain_usable = trim_found || gain_sum >= (2 * GAIN_FLOOR + 13) / 14;
+  assign trim_load   = trim_found ? trim_pick : 3'd7;
+  assign gain_retry  = !readings_agree && tries < 4'(GAIN_TRIES);
+  assign gain_accept = readings_agree && gain_usable;
+
+  // BASELINE WINDOW
+  // A single conversion counts as CONFIRM_CONVERSIONS equal ones. Both sides are then scaled by
+  // ZERO_CONVERSIONS x CONFIRM_CONVERSIONS x WINDOW_DEN x 448, so the mean ZERO, the mean reading and the
+  // fractional window are compared without a divider.
+  localparam int UNIT_SCALE  = 2 * 7 * 32;
+  localparam int SCALED_BITS = $clog2(ZERO_CONVERSIONS * CONFIRM_CONVERSIONS * 1023 * WINDOW_DEN * UNIT_SCALE) + 2;
+  localparam int BAND_SCALED = ZERO_CONVERSIONS * CONFIRM_CONVERSIONS * WINDOW_DEN * UNIT_SCALE * CONFIRM_BAND;
+
+  logic signed [SCALED_BITS-1:0] distance, offset_scaled, window_scaled;
+  logic below_limit, far_outside, far_inside, in_window;
+
+  assign distance = SCALED_BITS'(CONFIRM_CONVERSIONS * int'(zero_sum) - ZERO_CONVERSIONS *
+                                 (confirming ? int'(reading_sum) + int'(decided) : CONFIRM_CONVERSIONS * int'(decided)));
+  assign offset_scaled = SCALED_BITS'(distance * (WINDOW_DEN * UNIT_SCALE));
+  assign window_scaled = SCALED_BITS'(ZERO_CONVERSIONS * CONFIRM_CONVERSIONS * WINDOW_NUM * int'(unit_product));
+
+  assign below_limit = distance < -ZERO_CONVERSIONS * CONFIRM_CONVERSIONS * NEGATIVE_LIMIT;
+  assign far_outside = offset_scaled > window_scaled + BAND_SCALED;
+  assign far_inside  = offset_scaled < window_scaled - BAND_SCALED;
+  assign in_window   = offset_scaled <= window_scaled;
+
   // CALIBRATION
   always_ff @(posedge CLK_SAR or negedge reset_n)
     if (!reset_n) begin
-      step        <= ZERO_STEP;
-      frames_left <= 8'(SETTLE_FRAMES);
-      convert     <= (SETTLE_FRAMES == 0);
-      tries       <= 4'd1;
-      a0          <= 10'd0;
-      a32         <= 10'd0;
-      manual      <= 1'b0;
-      mode_taken  <= 1'b0;
-      ZERO        <= 10'd0;
-      TRIM        <= 3'd0;
-      TAP         <= 8'd1;
-      CODE        <= 6'd0;
-      MUXV        <= 1'b1;
-      CAL_DONE    <= 1'b0;
-      CAL_FAIL    <= 1'b0;
+      step         <= ZERO_STEP;
+      frames_left  <= 8'(SETTLE_FRAMES);
+      convert      <= (SETTLE_FRAMES == 0);
+      tries        <= 4'd1;
+      count        <= 4'd0;
+      zero_first   <= 10'd0;
+      step_first   <= 10'd0;
+      zero_second  <= 10'd0;
+      zero_sum     <= '0;
+      reading_sum  <= '0;
+      unit_product <= 16'd0;
+      confirming   <= 1'b0;
+      manual       <= 1'b0;
+      mode_taken   <= 1'b0;
+      ZERO         <= 10'd0;
+      TRIM         <= 3'd0;
+      TAP          <= 8'd1;
+      CODE         <= 6'd0;
+      MUXV         <= 1'b1;
+      CAL_DONE     <= 1'b0;
+      CAL_FAIL     <= 1'b0;
     end else begin
       if (!mode_taken) begin
         manual     <= MANUAL;
@@ -199,11 +247,6 @@ module orgel_ctrl #(
           frames_left <= frames_left - 8'd1;
           convert     <= (frames_left == 8'd1);
         end else if (convert && step != RUN) begin
-          if (step == ZERO_STEP) begin
-            ZERO <= decided;
-            MUXV <= 1'b0;
-          end
-
           // A failed step keeps TRIM and CODE as they are and runs on, so the host still sees data.
           if (rail) begin
             CAL_FAIL <= 1'b1;
@@ -213,71 +256,93 @@ module orgel_ctrl #(
           end else begin
             case (step)
               ZERO_STEP: begin
-                if (manual) begin
-                  CAL_DONE <= 1'b1;
-                  step     <= RUN;
-                end else begin
-                  step <= GAIN_BEFORE;
+                zero_sum <= zero_sum + SUM_BITS'(decided);
+                count    <= count + 4'd1;
+                if (count == 4'(ZERO_CONVERSIONS - 1)) begin
+                  ZERO  <= 10'((zero_sum + SUM_BITS'(decided) + SUM_BITS'(ZERO_CONVERSIONS / 2)) / ZERO_CONVERSIONS);
+                  MUXV  <= 1'b0;
+                  count <= 4'd0;
+                  if (manual) begin
+                    CAL_DONE <= 1'b1;
+                    step     <= RUN;
+                  end else begin
+                    step <= GAIN_STEP;
+                  end
                 end
               end
 
-              GAIN_BEFORE: begin
-                a0          <= decided;
-                CODE        <= 6'd32;
-                frames_left <= 8'(WAIT_FRAMES);
-                convert     <= (WAIT_FRAMES == 0);
-                step        <= GAIN_STEP;
-              end
-
+              // Readings at DAC 0, 32, 0 and 32, each after its own wait
               GAIN_STEP: begin
-                a32         <= decided;
-                CODE        <= 6'd0;
-                frames_left <= 8'(WAIT_FRAMES);
-                convert     <= (WAIT_FRAMES == 0);
-                step        <= GAIN_AFTER;
-              end
-
-              GAIN_AFTER: begin
-                // A pore event between the two zero-code readings spoils the step, so it is repeated.
-                if (drifted && tries >= 4'(GAIN_TRIES)) begin
-                  CAL_FAIL <= 1'b1;
-                  CAL_DONE <= 1'b1;
-                  step     <= RUN;
-                end else if (drifted) begin
-                  tries       <= tries + 4'd1;
-                  a0          <= decided;
-                  CODE        <= 6'd32;
+                // The run after a failed step converts every frame, so only a step that goes on waits.
+                count <= count + 4'd1;
+                if (count != 4'd3 || gain_retry || gain_accept) begin
                   frames_left <= 8'(WAIT_FRAMES);
                   convert     <= (WAIT_FRAMES == 0);
-                  step        <= GAIN_STEP;
-                end else if (!trim_found) begin
-                  TRIM     <= 3'd7;
-                  TAP      <= 8'h80;
-                  CAL_FAIL <= 1'b1;
-                  CAL_DONE <= 1'b1;
-                  step     <= RUN;
-                end else begin
-                  TRIM        <= trim_pick;
-                  TAP         <= 8'd1 << trim_pick;
-                  frames_left <= 8'(WAIT_FRAMES);
-                  convert     <= (WAIT_FRAMES == 0);
-                  step        <= BASELINE;
                 end
+                case (count)
+                  4'd0: begin
+                    zero_first <= decided;
+                    CODE       <= 6'd32;
+                  end
+                  4'd1: begin
+                    step_first <= decided;
+                    CODE       <= 6'd0;
+                  end
+                  4'd2: begin
+                    zero_second <= decided;
+                    CODE        <= 6'd32;
+                  end
+                  default: begin
+                    // A pore event during the step shows as a pair that disagrees, and the step is repeated.
+                    count <= 4'd0;
+                    CODE  <= 6'd0;
+                    if (gain_retry) begin
+                      tries <= tries + 4'd1;
+                    end else if (gain_accept) begin
+                      TRIM         <= trim_load;
+                      TAP          <= 8'd1 << trim_load;
+                      unit_product <= 16'(gain_sum * (7 + int'(trim_load)));
+                      step         <= BASELINE;
+                    end else begin
+                      if (readings_agree) begin
+                        TRIM <= 3'd7;
+                        TAP  <= 8'h80;
+                      end
+                      CAL_FAIL <= 1'b1;
+                      CAL_DONE <= 1'b1;
+                      step     <= RUN;
+                    end
+                  end
+                endcase
               end
 
+              // One conversion a CODE, and CONFIRM_CONVERSIONS in all near the window's edge
               BASELINE: begin
-                if (CODE == 6'd0 && residual < -NEGATIVE_LIMIT) begin
+                if (!confirming && CODE == 6'd0 && below_limit) begin
                   CAL_FAIL <= 1'b1;
                   CAL_DONE <= 1'b1;
                   step     <= RUN;
-                end else if (residual <= U_CODES) begin
+                end else if (!confirming && far_inside) begin
                   CAL_DONE <= 1'b1;
                   step     <= RUN;
+                end else if (!confirming && !far_outside && CONFIRM_CONVERSIONS > 1) begin
+                  confirming  <= 1'b1;
+                  count       <= 4'd1;
+                  reading_sum <= SUM_BITS'(decided);
+                end else if (confirming && count != 4'(CONFIRM_CONVERSIONS - 1)) begin
+                  count       <= count + 4'd1;
+                  reading_sum <= reading_sum + SUM_BITS'(decided);
+                end else if (in_window) begin
+                  confirming <= 1'b0;
+                  CAL_DONE   <= 1'b1;
+                  step       <= RUN;
                 end else if (CODE == CODE_MAX) begin
-                  CAL_FAIL <= 1'b1;
-                  CAL_DONE <= 1'b1;
-                  step     <= RUN;
+                  confirming <= 1'b0;
+                  CAL_FAIL   <= 1'b1;
+                  CAL_DONE   <= 1'b1;
+                  step       <= RUN;
                 end else begin
+                  confirming  <= 1'b0;
                   CODE        <= CODE + 6'd1;
                   frames_left <= 8'(STEP_WAIT_FRAMES);
                   convert     <= (STEP_WAIT_FRAMES == 0);

@@ -6,7 +6,10 @@
 // the same node list as one vector dout[52:0]:
 //   actrl [din13 din12 ... din0] [dout52 dout51 ... dout0] ctrl_vlog
 //   .model ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/orgel_ctrl.vvp"] delay=1n
-module orgel_ctrl_cosim (
+module orgel_ctrl_cosim #(
+  parameter int SETTLE_FRAMES    = 4,
+  parameter int ZERO_CONVERSIONS = 4
+) (
   input  [13:0]  din,
   output [52:32] dout_high,
   output [31:0]  dout_low
@@ -17,7 +20,10 @@ module orgel_ctrl_cosim (
   assign dout_high = dout[52:32];
   assign dout_low  = dout[31:0];
 
-  orgel_ctrl ctrl (
+  orgel_ctrl #(
+    .SETTLE_FRAMES    (SETTLE_FRAMES),
+    .ZERO_CONVERSIONS (ZERO_CONVERSIONS)
+  ) ctrl (
     .CLK_SAR  (din[0]),
     .CLK_CHOP (din[1]),
     .RST_N    (din[2]),

@@ -177,15 +177,15 @@ def size_all():
         width = max(SWITCH_MIN_W, up(tgate_signal / (track_each / share)))
         sample_widths.append(width)
         bit_wcs = 2 ** bit * unit_cap(side, slow["cap_area"])
-        p_width = max(SWITCH_MIN_W, up(2 * pmos_refp * bit_wcs / reference_tau))
-        n_width = max(SWITCH_MIN_W, up(2 * nmos_refn * bit_wcs / reference_tau))
+        p_width = max(SWITCH_MIN_W, up(pmos_refp * bit_wcs / reference_tau))
+        n_width = max(SWITCH_MIN_W, up(nmos_refn * bit_wcs / reference_tau))
         reference_widths.append((p_width, n_width))
         device(f"XS{bit}.XSN, XS{bit}.XSP", width, 0.13,
                f"bit gate, R C equal to the array's share ({tgate_signal / width / 1e3:.1f} kohm)")
-        device(f"XS{bit}.XRP1, XS{bit}.XRP2", p_width, 0.13,
-               f"two in series to VREFP, tau {2 * pmos_refp / p_width * bit_wcs * 1e9:.1f} ns against {reference_tau * 1e9:.0f} ns")
-        device(f"XS{bit}.XRN1, XS{bit}.XRN2", n_width, 0.13,
-               f"two in series to VREFN, tau {2 * nmos_refn / n_width * bit_wcs * 1e9:.1f} ns against {reference_tau * 1e9:.0f} ns")
+        device(f"XS{bit}.XRP", p_width, 0.13,
+               f"to VREFP, tau {pmos_refp / p_width * bit_wcs * 1e9:.1f} ns against {reference_tau * 1e9:.0f} ns")
+        device(f"XS{bit}.XRN", n_width, 0.13,
+               f"to VREFN, tau {nmos_refn / n_width * bit_wcs * 1e9:.1f} ns against {reference_tau * 1e9:.0f} ns")
     device("XDSN, XDSP, XDRN", SWITCH_MIN_W, 0.13, "dummy unit, smallest switch")
     sample_path = (tgate_signal / mux_width + track_each + tgate_vcm / top_width) * array_wcs
     figures.append(("track time constant (switches, slow)", f"{sample_path * 1e9:.1f} ns, "
@@ -195,10 +195,10 @@ def size_all():
     cgate = gate_cap_per_um(gmid)
     loads = {
         "sample gates (sn, sp)": sum(sample_widths) * cgate + 10e-15,
-        "reference enables (ren, renb)": BITS * 3 * 1.0 * cgate + 10e-15,
+        "reference enables (refer, renb)": BITS * 1.5 * cgate + 10e-15,
         "top gate (topn, topp)": top_width * cgate + 5e-15,
         "mux gates (muxn, muxp)": 2 * mux_width * cgate + 5e-15,
-        "bit inverter (bit_n)": 2 * max(sum(pair) for pair in reference_widths) * cgate + 2e-15,
+        "bit gates (gate_p, gate_n)": max(max(pair) for pair in reference_widths) * cgate + 2e-15,
     }
     for name, load in loads.items():
         wn, wp = inverter_for(delays, load)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Derive every device size of the front end (tia_core, bias, chop_clkgen, baseline_dac) from the gm/ID, switch
-and delay tables, print them with their reasons, and with --check compare them with the netlists in analog/."""
+"""Derive every device size of the front end (tia_core, bias, chop_clkgen, baseline_dac) from the gm/ID, switch,
+delay and flicker tables, print them with their reasons, and with --check compare them with the netlists in analog/."""
 
 import argparse
 import math
@@ -22,10 +22,6 @@ RHIGH_MIN_WIDTH = 0.5       # um
 CMIM_AREA = 1.5             # fF/um2
 CMIM_EDGE = 0.04            # fF/um
 MOS_Z1, MOS_Z2, MOS_WMIN = 0.34, 0.38, 0.15    # um, the kit's diffusion lengths
-# Flicker of one weak-inversion device referred to its gate at 1 Hz, V2 um2/Hz, from .noise of a single
-# 5/5 um device in the kit's PSP models (typical and slow agree within 5%).
-FLICKER_PMOS = 5.5e-10
-FLICKER_NMOS = 2.1e-10
 BOLTZMANN = 1.380649e-23
 
 # OPERATING POINT
@@ -69,6 +65,18 @@ class GmId:
                 share = math.log(current_per_um / low[2]) / math.log(high[2] / low[2])
                 return tuple(a + share * (b - a) for a, b in zip((low[0], low[1], low[3]), (high[0], high[1], high[3])))
         sys.exit(f"size_frontend.py: {current_per_um:.3g} A/um is outside the {device} table at {corner}, L = {length} um")
+
+
+class Flicker:
+    """Gate-referred flicker at 1 Hz of one weak-inversion device, V2 um2/Hz, by corner and polarity."""
+
+    def __init__(self, rows):
+        self.k = {(row["corner"], row["device"]): float(row["k_v2um2"]) for row in rows}
+
+    def __call__(self, device, corner="typical"):
+        if (corner, device) not in self.k:
+            sys.exit(f"size_frontend.py: no {device} flicker row at {corner}; regenerate the tables with sizing/tables.py")
+        return self.k[(corner, device)]
 
 
 class Switches:
@@ -125,7 +133,7 @@ def flicker_current(k_gate, area_each, devices, gain=1.0):
 
 # DERIVATION
 
-def derive(gmid, switches, delays):
+def derive(gmid, switches, delays, flicker):
     """[(cell, instance pattern, device, w, l, ng, reason)] and notes."""
     sizes, notes = [], []
 
@@ -139,7 +147,7 @@ def derive(gmid, switches, delays):
     headroom = VDD_SLOW - VCM_SLOW - vgs
     if gm_id_slow < 25 or headroom < 0.12:
         sys.exit("size_frontend.py: the input pair is not in deep weak inversion with tail headroom at the slow corner")
-    pair_noise = flicker_current(FLICKER_PMOS, 50, 2)
+    pair_noise = flicker_current(flicker("pmos"), 50, 2)
     gm1 = gm_id_typ * side_current
     add("tia_core", r"xm[12][ab]", "pmos", 5, 5, 1,
         f"gm/ID {gm_id_slow:.0f} at ss (Vgs {vgs:.2f} V, {headroom:.2f} V left for the tail); 50 um2 a side: "
@@ -160,7 +168,7 @@ def derive(gmid, switches, delays):
     stack = 4
     vgs_load, gm_id_load, _ = gmid.at_density("slow", "nmos", 10.0, side_current * stack / 0.15)
     _, gm_id_load_typ, _ = gmid.at_density("typical", "nmos", 10.0, side_current * stack / 0.15)
-    load_noise = flicker_current(FLICKER_NMOS, 0.15 * 10 * stack, 2, gm_id_load_typ / gm_id_typ)
+    load_noise = flicker_current(flicker("nmos"), 0.15 * 10 * stack, 2, gm_id_load_typ / gm_id_typ)
     add("tia_core", r"xm[34][a-d]|xmr[a-d]", "nmos", 0.15, 10, 1,
         f"L 40 um at 50 nA, gm/ID {gm_id_load_typ:.0f} at typical, Vgs {vgs_load:.2f} V at ss: "
         f"{load_noise * 1e12:.2f} pArms of flicker against {pair_noise * 1e12:.2f} from the pair")
@@ -168,8 +176,9 @@ def derive(gmid, switches, delays):
     add("tia_core", r"xmcb", "nmos", 5, 10, 1, "ten times the cascode's width: e1 and e2 sit about 3 UT below gl")
     add("tia_core", r"xm6[a-d]", "nmos", round(0.15 * 20, 3), 10, 20,
         f"{round(I_SECOND / side_current)} load fingers at {I_SECOND * 1e6:.0f} uA, so x equals gl")
-    add("tia_core", r"xm9[a-d]", "nmos", round(0.15 * 18, 3), 10, 18,
-        "gate structure of xm6 on gl, drain on VDD; 18 fingers null the leakage imbalance at ff and 70 C")
+    add("tia_core", r"xm9[a-d]", "nmos", round(0.15 * 19, 3), 10, 19,
+        "gate structure of xm6 on gl, drain on VDD; 19 fingers with the load gates null the chopped offset at typical "
+        "(tia_offset)")
 
     # compensation
     cc = gm1 / (2 * math.pi * GBW_TARGET)
@@ -191,7 +200,8 @@ def derive(gmid, switches, delays):
         f"{tgate / 0.3 / 1e3:.0f} kohm at VCM at ss, in series with 6 Mohm or more; small for its gate leakage into IN")
 
     # feedback
-    add("tia_core", r"xrf\d+", "rhigh", RHIGH_MIN_WIDTH, rhigh_length(0.75e6), 1, "0.75 Mohm segment at 1360 ohm/sq")
+    add("tia_core", r"xrf\d+", "rhigh", RHIGH_MIN_WIDTH, rhigh_length(6e6 / 7), 1,
+        "6/7 Mohm segment at 1360 ohm/sq: seven to tap 0, Rf = 6/7 (7 + TRIM) Mohm")
     side = cmim_side(4e-12)
     add("tia_core", r"xcf", "cap_cmim", side, side, 1, "4 pF, Rf Cf near 30 us")
 
@@ -201,28 +211,40 @@ def derive(gmid, switches, delays):
     vgs_casc_slow, _, _ = gmid.at_density("slow", "nmos", 2.0, 100e-9 / 2)
     add("bias", r"xmn0[ab]", "nmos", 10, 10, 5,
         f"2/10 um fingers at 100 nA, gm/ID {gm_id_ref:.0f} at typical; ten fingers take IBIAS")
-    add("bias", r"xmn[12]", "nmos", 2, 10, 1, "one finger a leg, 100 nA")
+    add("bias", r"xmn1", "nmos", 2, 10, 1, "one finger, 100 nA for the OTA")
+    add("bias", r"xmn2", "nmos", 4, 10, 2, "two fingers, 200 nA for the DAC reference")
     add("bias", r"xmc0[ab]", "nmos", 10, 2, 5,
         f"2/2 um cascode fingers; IBIAS sits near {vgs_ref_slow + vgs_casc_slow + 0.1:.2f} V at ss with body effect")
-    add("bias", r"xmc[12]", "nmos", 2, 2, 1, "one cascode finger a leg")
-    vgs_p, gm_id_p, _ = gmid.at_density("slow", "pmos", 10.0, 10e-9 * 2 / 2)
-    add("bias", r"xmp3[ab]s?", "pmos", 10, 10, 5,
-        f"2/10 um fingers two in series, 10 nA a finger: Vsg {vgs_p:.2f} V at ss; ten fingers take 100 nA")
-    add("bias", r"xmp4s?", "pmos", 2, 10, 1, "one finger: 10 nA into the DAC")
+    add("bias", r"xmc1", "nmos", 2, 2, 1, "one cascode finger")
+    add("bias", r"xmc2", "nmos", 4, 2, 2, "two cascode fingers")
+    stack_p = 4
+    vgs_p, gm_id_p, _ = gmid.at_density("slow", "pmos", 10.0, 5e-9 * stack_p / 2)
+    copy_area = 4 * 2 * 10 * stack_p
+    copy_noise = math.sqrt(flicker("pmos") / copy_area * math.log(BAND[1] / BAND[0])) * gm_id_p * 15e-9
+    shot_noise = math.sqrt(2 * 1.602e-19 * 20e-9 * (BAND[1] - BAND[0])) * 15 / 20
+    add("bias", r"xmp3[a-d]", "pmos", 80, 10, 40,
+        f"40 fingers of 2/10 um, four in series, 5 nA a finger: Vsg {vgs_p:.2f} V at ss")
+    add("bias", r"xmp4[a-d]", "pmos", 8, 10, 4,
+        f"four fingers of the diode's stack, 20 nA into the DAC; {copy_area} um2 of gate: "
+        f"{copy_noise * 1e12:.1f} pArms of flicker and {shot_noise * 1e12:.1f} pArms of shot noise at code 30")
 
     # baseline DAC
-    unit_w, unit_n = 0.65, 4
-    vgs_unit_typ, gm_id_unit, _ = gmid.at_density("typical", "nmos", 10.0, 0.5e-9 * unit_n / unit_w)
-    vgs_unit_slow, _, _ = gmid.at_density("slow", "nmos", 10.0, 0.5e-9 * unit_n / unit_w)
-    add("baseline_dac_unit", r"x[1-4]", "nmos", unit_w, 10, 1,
-        f"{unit_n} in series, {unit_w * 10 * unit_n:.0f} um2 (at least 25); 0.5 nA at Vgs {vgs_unit_typ:.2f} V typical, "
-        f"{vgs_unit_slow:.2f} V ss, gm/ID {gm_id_unit:.0f}")
-    add("baseline_dac", r"xr[1-4][ab]", "nmos", round(10 * unit_w, 3), 10, 10, "20 unit fingers, the 10 nA reference")
+    # a unit is four 1.3/20 um in series; the table's 10 um devices at the same W/L give its Vgs
+    unit_w, unit_l, unit_n = 1.3, 20, 4
+    density = 0.5e-9 * unit_n * unit_l / 10 / unit_w
+    vgs_unit_typ, gm_id_unit, _ = gmid.at_density("typical", "nmos", 10.0, density)
+    vgs_unit_slow, _, _ = gmid.at_density("slow", "nmos", 10.0, density)
+    for bit in range(6):
+        fingers = 2 ** bit
+        add("baseline_dac", rf"xu{bit}[a-d]", "nmos", round(unit_w * fingers, 4), unit_l, fingers,
+            f"bit {bit}, {fingers} unit finger{'s' if fingers > 1 else ''}; a unit is {unit_n} in series, {unit_w * unit_l * unit_n:.0f} um2, 0.5 nA at "
+            f"Vgs {vgs_unit_typ:.2f} V typical, {vgs_unit_slow:.2f} V ss, gm/ID {gm_id_unit:.0f}")
+    add("baseline_dac", r"xr[1-4]", "nmos", round(40 * unit_w, 3), unit_l, 40, "40 unit fingers, the 20 nA reference")
     add("baseline_dac", r"xmcr", "nmos", 10, 2, 20, "reference cascode, 20 fingers of 0.5/2 um")
-    add("baseline_dac", r"xmf[1-7]", "nmos", 0.15, 10, 1, "follower, seven in series: IREF stays above VCM at every corner")
+    add("baseline_dac", r"xmf[1-7]", "nmos", 0.15, 10, 1, "follower, seven in series: IREF above VCM at typical and slow")
     add("baseline_dac", r"xrg", "rhigh", RHIGH_MIN_WIDTH, rhigh_length(2e6), 1, "2 Mohm follower bias")
-    side = cmim_side(1.5e-12)
-    add("baseline_dac", r"xca", "cap_cmim", side, side, 1, "1.5 pF, the reference loop's dominant pole")
+    side = cmim_side(12e-12)
+    add("baseline_dac", r"xca", "cap_cmim", side, side, 1, "12 pF, the reference loop's dominant pole against the gate line")
     steer = switches.ohm_um("slow", VCM_SLOW, "nmos") / 0.3
     add("baseline_dac", r"xs(in|dump)[0-5]", "nmos", 0.3, 0.13, 1, f"{steer / 1e3:.0f} kohm at VCM at ss: 16 nA drops {16e-9 * steer * 1e3:.1f} mV")
 
@@ -310,8 +332,8 @@ def main():
     parser.add_argument("--tables", type=Path, default=TABLES, help="folder of gmid.csv, switch.csv and delay.csv")
     parser.add_argument("--check", action="store_true", help="compare the sizes with analog/*.spice and fail on a difference")
     args = parser.parse_args()
-    tables = [read_table(args.tables, name) for name in ("gmid.csv", "switch.csv", "delay.csv")]
-    sizes, notes = derive(GmId(tables[0]), Switches(tables[1]), Delays(tables[2]))
+    tables = [read_table(args.tables, name) for name in ("gmid.csv", "switch.csv", "delay.csv", "flicker.csv")]
+    sizes, notes = derive(GmId(tables[0]), Switches(tables[1]), Delays(tables[2]), Flicker(tables[3]))
     print(f"{'cell':18} {'devices':28} {'type':9} {'W um':>7} {'L um':>7} {'ng':>3}  reason")
     for cell, pattern, device, w, l, ng, reason in sizes:
         print(f"{cell:18} {pattern:28} {device:9} {'' if w is None else w:>7} {l:>7} {'' if ng is None else ng:>3}  {reason}")

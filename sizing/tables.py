@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generate the gm/ID, switch and delay tables of sg13_lv devices with ngspice."""
+"""Generate the gm/ID, switch, delay and flicker tables of sg13_lv devices with ngspice."""
 
 import argparse
 import csv
@@ -21,6 +21,8 @@ SWITCH_WIDTH_UM = 1.0
 SWITCH_LENGTH_UM = 0.13
 INVERTER_WIDTHS_UM = [0.5, 1.0, 2.0]
 INVERTER_LOADS_FF = [10, 50, 200]
+FLICKER_SIZE_UM = (5.0, 5.0)
+FLICKER_CURRENT_A = 25e-9      # the input pair's density, deep weak inversion
 
 OUTPUT = Path(__file__).resolve().parent / "tables"
 
@@ -183,6 +185,61 @@ def delay_rows(name, corner, folder):
     return rows
 
 
+# FLICKER TABLE
+
+def flicker_rows(name, corner, folder):
+    """Gate-referred flicker of one weak-inversion device a polarity, as K = S_vg(1 Hz) W L (V2 um2/Hz).
+
+    The device is diode-connected and fed from a noiseless current source, so the gate voltage noise is the
+    drain current noise over gm. The white floor is removed from the 1 Hz density with the 10 Hz density."""
+    vdd = corner["vdd"]
+    w, l = FLICKER_SIZE_UM
+    rows = []
+    for device in ("nmos", "pmos"):
+        if device == "nmos":
+            circuit = (f"iref 0 g dc {FLICKER_CURRENT_A} ac 1\n"
+                       f"xd g g 0 0 sg13_lv_nmos w={w}u l={l}u")
+        else:
+            circuit = (f"vdd vdd 0 {vdd}\niref g 0 dc {FLICKER_CURRENT_A} ac 1\n"
+                       f"xd g g vdd vdd sg13_lv_pmos w={w}u l={l}u")
+        deck = f"""* flicker {device} {name}
+{header(corner)}
+{circuit}
+.control
+op
+let gm = abs(@n.xd.nsg13_lv_{device}[gm])
+let id = abs(@n.xd.nsg13_lv_{device}[ids])
+echo gm_s = $&gm
+echo id_a = $&id
+noise v(g) iref dec 10 1 100
+setplot noise1
+let density = onoise_spectrum^2
+let s1 = density[0]
+let s10 = density[10]
+let f1 = real(frequency[0])
+let f10 = real(frequency[10])
+echo frequencies = $&f1 $&f10
+echo s1 = $&s1
+echo s10 = $&s10
+.endc
+.end
+"""
+        log = run(deck, folder)
+        found = {}
+        for line in log.split("\n"):
+            words = line.replace("=", " = ").split()
+            if len(words) >= 3 and words[1] == "=" and words[0] in ("gm_s", "id_a", "s1", "s10"):
+                found[words[0]] = float(words[2])
+        if len(found) != 4 or "frequencies = 1 10" not in log:
+            sys.exit(f"tables.py: flicker run of the {device} failed at {name}")
+        flicker_1hz = (found["s1"] - found["s10"]) / 0.9
+        white = found["s10"] - flicker_1hz / 10
+        rows.append({"corner": name, "device": device, "w_um": w, "l_um": l, "id_a": f"{found['id_a']:.5g}",
+                     "gm_s": f"{found['gm_s']:.5g}", "gm_id": f"{found['gm_s'] / found['id_a']:.4g}",
+                     "k_v2um2": f"{flicker_1hz * w * l:.4g}", "white_v2": f"{white:.4g}"})
+    return rows
+
+
 def read(path):
     """The rows of a table that this script wrote, as strings; a missing or empty table stops the caller."""
     path = Path(path)
@@ -210,17 +267,20 @@ def main():
     if not shutil.which("ngspice"):
         sys.exit("tables.py: ngspice is not on PATH")
     args.out.mkdir(parents=True, exist_ok=True)
-    gmid, switches, delays = [], [], []
+    gmid, switches, delays, flicker = [], [], [], []
     with tempfile.TemporaryDirectory() as scratch:
         for name, corner in CORNERS.items():
-            for kind, collect, rows in (("gmid", gmid_rows, gmid), ("switch", switch_rows, switches), ("delay", delay_rows, delays)):
+            for kind, collect, rows in (("gmid", gmid_rows, gmid), ("switch", switch_rows, switches), ("delay", delay_rows, delays),
+                                        ("flicker", flicker_rows, flicker)):
                 folder = Path(scratch, f"{kind}_{name}")
                 folder.mkdir()
                 rows += collect(name, corner, folder)
     write(args.out / "gmid.csv", gmid)
     write(args.out / "switch.csv", switches)
     write(args.out / "delay.csv", delays)
-    print(f"wrote {len(gmid)} gm/ID rows, {len(switches)} switch rows and {len(delays)} delay rows to {args.out}")
+    write(args.out / "flicker.csv", flicker)
+    print(f"wrote {len(gmid)} gm/ID rows, {len(switches)} switch rows, {len(delays)} delay rows and {len(flicker)} flicker rows "
+          f"to {args.out}")
 
 
 if __name__ == "__main__":

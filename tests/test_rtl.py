@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "orgel_ctrl.sv"
 WRAPPER = ROOT / "rtl" / "orgel_ctrl_cosim.sv"
 TESTBENCH = ROOT / "tests" / "rtl" / "tb_orgel_ctrl.sv"
-SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_bits.sp"
 TOTALS = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
@@ -57,13 +57,26 @@ def run_smoke_deck(folder, wrapper_text=None):
 
 def test_testbench(tmp_path):
     log = run_testbench(build_testbench(tmp_path / "tb.vvp"))
+    print(log)
     assert "PASS release at 9 us: same sequence" in log
     assert "reset unknowns: 0" in log
+    for name in ("blockade over the first code-32 reading fail flag", "window edge, just inside: CODE 5",
+                 "window edge, just outside: CODE 6", "needs the confirmation: CODE 6",
+                 "fast Rf, code-32 current 3% low: found at TRIM 7",
+                 "no trim code, 7.2 Mohm at 7: TRIM 7 and baseline searched",
+                 "residual within 0.4 nA from 0 to 15 nA at 8.60 Mohm"):
+        assert f"PASS {name}" in log, name
+    assert re.search(r"^worst residual: -?0\.[0-3]\d\d nA$", log, re.MULTILINE)
+    # Blocked at both zero readings and open at both code-32 readings reads as a smaller gain
+    assert ("MISS blocked at both zero readings" in log or
+            "PASS blocked at both zero readings: correct trim or CAL_FAIL" in log)
 
 
-def test_testbench_sees_early_readings(tmp_path):
+def test_testbench_without_waits_loads_a_wrong_trim(tmp_path):
     log = run_testbench(build_testbench(tmp_path / "tb_nowait.vvp", "-P", "tb_orgel_ctrl.NO_WAIT=1"))
-    assert "PASS no waits: early readings miss the trim" in log
+    print(log)
+    for name in ("gain step reads 20 to 35% short", "trim silently wrong", "early-conversion monitor fires"):
+        assert f"PASS no waits: {name}" in log, name
 
 
 def test_cosim_bit_order(tmp_path):
@@ -71,7 +84,7 @@ def test_cosim_bit_order(tmp_path):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-3000:]
     assert "mismatched" not in log
-    assert re.search(r"cosim_smoke: \d+ checks, PASS", log), log[-3000:]
+    assert re.search(r"cosim_bits: \d+ checks, PASS", log), log[-3000:]
 
 
 def test_cosim_deck_catches_reversed_trim_pins(tmp_path):
@@ -84,16 +97,14 @@ def test_cosim_deck_catches_reversed_trim_pins(tmp_path):
     assert "FAIL trim" in log and ", PASS" not in log
 
 
-# Without a readable .vvp image the Icarus shim of ngspice 45 often hangs at the start of the
-# transient instead of failing, so a time-out counts as the expected failure too.
+# The deck runs the image on its own before the transient, because the Icarus shim can hang there
+# on an image that does not load. A time-out is a failure of this test.
 def test_cosim_deck_fails_on_garbled_controller(tmp_path):
     image = tmp_path / "build" / "rtl" / "orgel_ctrl.vvp"
     image.parent.mkdir(parents=True)
     image.write_text("not a vvp image\n")
-    try:
-        result = run([tool("ngspice"), "-b", str(SMOKE_DECK)], tmp_path, 15)
-    except subprocess.TimeoutExpired:
-        return
+    result = run([tool("ngspice"), "-b", str(SMOKE_DECK)], tmp_path, 60)
     log = result.stdout + result.stderr
     assert result.returncode != 0
+    assert "does not run, FAIL" in log
     assert ", PASS" not in log

@@ -3,18 +3,23 @@
 
 module tb_orgel_ctrl;
 
-  // With NO_WAIT the controller converts straight after every CODE or TRIM change, and the
-  // typical calibration must then miss its trim, which shows that the channel's lag bites.
+  // With NO_WAIT the controller converts straight after every CODE or TRIM change. The gain step
+  // must then read short and load a wrong trim without CAL_FAIL, and the early-conversion monitor must fire.
   parameter bit NO_WAIT = 1'b0;
 
-  localparam int SETTLE_FRAMES    = 4;
-  localparam int WAIT_FRAMES      = NO_WAIT ? 0 : 4;
-  localparam int STEP_WAIT_FRAMES = NO_WAIT ? 0 : 2;
-  localparam int GAIN_TOLERANCE   = 2;
-  localparam int GAIN_TRIES       = 3;
-  localparam int GAIN_TARGET      = 1229;
-  localparam int U_CODES          = 3;
-  localparam int NEGATIVE_LIMIT   = 8;
+  localparam int SETTLE_FRAMES       = 4;
+  localparam int WAIT_FRAMES         = 4;
+  localparam int STEP_WAIT_FRAMES    = 2;
+  localparam int ZERO_CONVERSIONS    = 4;
+  localparam int GAIN_TOLERANCE      = 2;
+  localparam int GAIN_TRIES          = 3;
+  localparam int GAIN_TARGET         = 1076;
+  localparam int GAIN_FLOOR          = 789;
+  localparam int WINDOW_NUM          = 3;
+  localparam int WINDOW_DEN          = 5;
+  localparam int CONFIRM_BAND        = 2;
+  localparam int CONFIRM_CONVERSIONS = 4;
+  localparam int NEGATIVE_LIMIT      = 8;
 
   // CHANNEL CONSTANTS
   localparam real VCM         = 0.6;
@@ -24,11 +29,14 @@ module tb_orgel_ctrl;
   localparam real DAC_UNIT    = 0.5e-9;
   localparam real BLOCKADE    = 5e-9;
   localparam real TAU         = 30e-6;    // TIA settling, one pole
-  localparam real STEP        = 100e-9;   // lag update interval
   localparam real RIPPLE_LSB  = 3.0;      // chopper triangle, peak at the CLK_CHOP edges
   localparam real OFFSET_LSB  = 1.4;      // comparator offset, taken out by ZERO
   localparam real FRAME_NS    = 50000.0;
   localparam real CHOP_NS     = 10000.0;
+  localparam real RESIDUAL_LIMIT = 0.4e-9;
+
+  // Sample numbers after reset release: ZERO first, then the gain step's readings at DAC 0, 32, 0 and 32.
+  localparam int FIRST_GAIN_SAMPLE = ZERO_CONVERSIONS + 1;
 
   // DEVICE UNDER TEST
   logic       clk_sar = 1'b0, clk_chop = 1'b0, comp = 1'b0, manual = 1'b0;
@@ -42,14 +50,19 @@ module tb_orgel_ctrl;
   logic       dvalid, cal_done, cal_fail, muxv, track, top;
 
   orgel_ctrl #(
-    .SETTLE_FRAMES    (SETTLE_FRAMES),
-    .WAIT_FRAMES      (WAIT_FRAMES),
-    .STEP_WAIT_FRAMES (STEP_WAIT_FRAMES),
-    .GAIN_TOLERANCE   (GAIN_TOLERANCE),
-    .GAIN_TRIES       (GAIN_TRIES),
-    .GAIN_TARGET      (GAIN_TARGET),
-    .U_CODES          (U_CODES),
-    .NEGATIVE_LIMIT   (NEGATIVE_LIMIT)
+    .SETTLE_FRAMES       (SETTLE_FRAMES),
+    .WAIT_FRAMES         (NO_WAIT ? 0 : WAIT_FRAMES),
+    .STEP_WAIT_FRAMES    (NO_WAIT ? 0 : STEP_WAIT_FRAMES),
+    .ZERO_CONVERSIONS    (ZERO_CONVERSIONS),
+    .GAIN_TOLERANCE      (GAIN_TOLERANCE),
+    .GAIN_TRIES          (GAIN_TRIES),
+    .GAIN_TARGET         (GAIN_TARGET),
+    .GAIN_FLOOR          (GAIN_FLOOR),
+    .WINDOW_NUM          (WINDOW_NUM),
+    .WINDOW_DEN          (WINDOW_DEN),
+    .CONFIRM_BAND        (CONFIRM_BAND),
+    .CONFIRM_CONVERSIONS (CONFIRM_CONVERSIONS),
+    .NEGATIVE_LIMIT      (NEGATIVE_LIMIT)
   ) dut (
     .CLK_SAR (clk_sar), .CLK_CHOP (clk_chop), .RST_N (rst_n), .COMP (comp), .MANUAL (manual),
     .TRIM_IN (trim_in), .CODE_IN (code_in),
@@ -73,7 +86,7 @@ module tb_orgel_ctrl;
   always @(posedge clk_chop) last_chop_rise = $realtime;
 
   // RESULT COUNTERS
-  int passed = 0, failed = 0;
+  int passed = 0, failed = 0, misses = 0;
   int reset_unknowns = 0;
   int timing_errors = 0;
   int early_conversions = 0;
@@ -90,11 +103,20 @@ module tb_orgel_ctrl;
   endtask
 
   // BEHAVIOURAL CHANNEL
-  real rf0 = 6.0e6;         // Rf at trim code 0
-  real i_base = 0.0;        // pore baseline into IN
-  bit  blocked = 1'b0;      // blockade lowers the pore current
-  int  event_kind = 0;      // 0 none, 1 one blockade, 2 repeated blockades
-  real v_out = VCM;
+  // Rf(T) = Rseg x (7 + T): seven equal segments up to tap 0 and one more for each tap after it.
+  real rf0 = 6.0e6;               // Rf at trim code 0
+  real dac_scale = 1.0;           // DAC current over its nominal, at every code
+  real carry_step = 0.5e-9;       // current step from DAC code 15 to 16
+  real noise_lsb = 0.0;           // comparator noise, rms, a fresh draw at every decision
+  int  sweep_seed = 20261224;     // +seed=N overrides it
+  int  seed;
+  real i_base = 0.0;              // pore baseline into IN
+  real event_current = BLOCKADE;  // a pore event lowers the pore current by this much
+  bit  blocked = 1'b0;
+  bit  [63:0] event_mask = '0;    // pore event over the conversion with this sample number
+  int  event_code = -1;           // pore event over the first conversion at this CODE only
+  bit  event_done = 1'b0;
+  real v_from = VCM, v_to = VCM, t_from = 0.0;
   real v_sample = VCM;
 
   function automatic int tap_index(input logic [7:0] taps);
@@ -104,12 +126,18 @@ module tb_orgel_ctrl;
   endfunction
 
   function automatic real rf_at(input int trim_code);
-    rf_at = rf0 * (8 + trim_code) / 8.0;
+    rf_at = rf0 * (7 + trim_code) / 7.0;
+  endfunction
+
+  // Every unit scaled alike, and the 16 group carrying the carry error
+  function automatic real dac_current(input int dac_code);
+    dac_current = DAC_UNIT * dac_scale * dac_code;
+    if (dac_code[4]) dac_current += carry_step - DAC_UNIT * dac_scale;
   endfunction
 
   function automatic real settled(input real current, input int trim_code, input int dac_code);
     real v;
-    v = VCM - (current - DAC_UNIT * dac_code) * rf_at(trim_code);
+    v = VCM - (current - dac_current(dac_code)) * rf_at(trim_code);
     if (v < 0.0) v = 0.0;
     if (v > SUPPLY) v = SUPPLY;
     settled = v;
@@ -130,27 +158,33 @@ module tb_orgel_ctrl;
     else                     ripple = RIPPLE_LSB * LSB * (-3.0 + 4.0 * phase / CHOP_NS);
   endfunction
 
-  // First-order lag, updated off the clock edges to avoid races with the sample.
-  initial begin
-    int index;
-    real current;
-    #50;
-    forever begin
-      index = tap_index(tap);
-      if (index < 0) begin
-        if (rst_n === 1'b1) tap_errors++;
-        index = 0;
-      end
-      current = i_base - (blocked ? BLOCKADE : 0.0);
-      v_out = v_out + (settled(current, index, code) - v_out) * (1.0 - $exp(-STEP / TAU));
-      #(STEP * 1e9);
-    end
-  end
+  // One-pole lag, solved exactly between changes of TAP, CODE or the pore current
+  function automatic real v_out();
+    v_out = v_to + (v_from - v_to) * $exp(-($realtime - t_from) * 1e-9 / TAU);
+  endfunction
 
-  // Bit-accurate comparator: a trial code B is kept when the held input lies above B - 0.5 LSB.
+  task automatic retarget();
+    int index;
+    index = tap_index(tap);
+    if (index < 0) begin
+      if (rst_n === 1'b1) tap_errors++;
+      index = 0;
+    end
+    v_from = v_out();
+    t_from = $realtime;
+    v_to   = settled(i_base - (blocked ? event_current : 0.0), index, code);
+  endtask
+
+  always @(tap or code or blocked) retarget();
+
+  function automatic real gauss();
+    gauss = $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // A trial code B is kept when the held input, plus noise, lies above B - 0.5 LSB.
   always @(negedge clk_sar)
     if (track === 1'b0)
-      comp <= ((v_sample - VREFN) / LSB + OFFSET_LSB > b - 0.5);
+      comp <= ((v_sample - VREFN) / LSB + OFFSET_LSB + noise_lsb * gauss() > b - 0.5);
 
   // MONITORS
   bit  watching = 1'b0;      // a reset has been released
@@ -162,7 +196,9 @@ module tb_orgel_ctrl;
   real top_fall = 0.0, track_fall = 0.0, dvalid_rise = 0.0;
   real last_change = 0.0;
   bit  last_change_large = 1'b0;
+  real done_time = 0.0;
   real sample_times[$];
+  int  sample_codes[$];
   int  codes[$];
   int  run_codes[$];
   real run_times[$];
@@ -171,25 +207,35 @@ module tb_orgel_ctrl;
     if (x_watch && ^{dout, dvalid, zero, trim, code, cal_done, cal_fail, tap, muxv, track, top, b} === 1'bx)
       reset_unknowns++;
 
+  // The early-conversion monitor holds the nominal waits, also in the NO_WAIT build.
   always @(negedge top) if (watching) begin
     top_fall = $realtime;
-    v_sample = muxv ? VCM : v_out + ripple($realtime);
+    v_sample = muxv ? VCM : v_out() + ripple($realtime);
     samples++;
     sample_times.push_back($realtime);
+    sample_codes.push_back(code);
     if ($realtime - last_chop_rise != 7500.0 || clk_sar !== 1'b0 || track !== 1'b1) timing_errors++;
 
     if (!cal_done) begin
       calibration_samples++;
       if (code == 6'd32 && last_sample_code == 0) gain_steps++;
       last_sample_code = code;
-      if (!manual && !NO_WAIT && samples > 1 &&
+      if (!manual && samples > 1 &&
           $realtime - last_change < (last_change_large ? WAIT_FRAMES : STEP_WAIT_FRAMES) * FRAME_NS + 37500.0)
         early_conversions++;
     end
 
-    if (event_kind == 1 && samples == 2) blocked = 1'b0;
-    if (event_kind == 2 && samples % 2 == 0 && samples <= 6) blocked = ~blocked;
+    // The pore changes right after a conversion, so the next one sees it settled for at least a frame.
+    if (samples >= FIRST_GAIN_SAMPLE && samples < 63) blocked = event_mask[samples + 1];
+    if (event_code >= 0 && !event_done && int'(code) == event_code && !muxv) begin
+      blocked = 1'b0;
+      event_done = 1'b1;
+    end
   end
+
+  always @(code) if (watching && event_code >= 0 && !event_done && int'(code) == event_code) blocked = 1'b1;
+
+  always @(posedge cal_done) if (watching) done_time = $realtime;
 
   always @(negedge track) if (watching) begin
     track_fall = $realtime;
@@ -227,14 +273,16 @@ module tb_orgel_ctrl;
   end
 
   // REFERENCE CALIBRATION
-  // The documented procedure on settled, ideal readings.
+  // The documented procedure on settled readings without noise.
   typedef struct packed {
     int zero;
     int trim;
     int code;
     bit fail;
-    int tries;
+    int samples;         // calibration conversions
   } outcome_t;
+
+  real reference_window;  // in codes, from the last reference run
 
   function automatic bit is_rail(input int value);
     is_rail = (value == 0 || value == 1023);
@@ -242,43 +290,57 @@ module tb_orgel_ctrl;
 
   function automatic outcome_t reference(input real current);
     outcome_t result;
-    int a0, a32, step, reading;
-    result.zero  = code_of(VCM);
-    result.trim  = 0;
-    result.code  = 0;
-    result.fail  = is_rail(result.zero);
-    result.tries = 1;
+    int  a0, a32, gain_sum, reading;
+    real distance;
+    result.zero    = code_of(VCM);
+    result.trim    = 0;
+    result.code    = 0;
+    result.fail    = is_rail(result.zero);
+    result.samples = 1;
+    reference_window = 0.0;
     if (result.fail) return result;
 
     a0  = code_of(settled(current, 0, 0));
     a32 = code_of(settled(current, 0, 32));
+    result.samples = ZERO_CONVERSIONS + 1;
     if (is_rail(a0)) begin
       result.fail = 1'b1;
       return result;
     end
+    result.samples++;
     if (is_rail(a32)) begin
       result.fail = 1'b1;
       result.code = 32;
       return result;
     end
+    result.samples += 2;
 
-    step = a32 - a0;
-    result.trim = 7;
-    result.fail = 1'b1;
+    gain_sum = 2 * (a32 - a0);
+    result.trim = -1;
     for (int t = 7; t >= 0; t--)
-      if (step * (8 + t) >= GAIN_TARGET) begin
-        result.trim = t;
-        result.fail = 1'b0;
-      end
-    if (result.fail) return result;
-
-    while (1'b1) begin
-      reading = code_of(settled(current, result.trim, result.code));
-      if (is_rail(reading) || (result.code == 0 && result.zero - reading < -NEGATIVE_LIMIT)) begin
+      if (gain_sum * (7 + t) >= 2 * GAIN_TARGET) result.trim = t;
+    if (result.trim < 0) begin
+      result.trim = 7;
+      if (gain_sum * 14 < 2 * GAIN_FLOOR) begin
         result.fail = 1'b1;
         return result;
       end
-      if (result.zero - reading <= U_CODES) return result;
+    end
+    reference_window = real'(WINDOW_NUM) / WINDOW_DEN * gain_sum * (7 + result.trim) / (2 * 7 * 32);
+
+    while (1'b1) begin
+      reading = code_of(settled(current, result.trim, result.code));
+      distance = result.zero - reading;
+      result.samples++;
+      if (is_rail(reading) || (result.code == 0 && distance < -NEGATIVE_LIMIT)) begin
+        result.fail = 1'b1;
+        return result;
+      end
+      if (distance < reference_window - CONFIRM_BAND) return result;
+      if (distance <= reference_window + CONFIRM_BAND) begin
+        result.samples += CONFIRM_CONVERSIONS - 1;
+        if (distance <= reference_window) return result;
+      end
       if (result.code == 63) begin
         result.fail = 1'b1;
         return result;
@@ -300,28 +362,40 @@ module tb_orgel_ctrl;
                     dout, dvalid, zero, trim, code, cal_done, cal_fail, tap, muxv, track, top, b));
   endtask
 
-  // Asserts reset in mid-run, sets the channel, and releases reset at a given CLK_SAR position
-  // of the chopper period.
-  task automatic start_case(input string name, input real rf_trim0, input real current, input int kind,
-                            input bit manual_mode, input int release_position);
+  // Channel settings for the next case
+  task automatic set_channel(input real rf_trim0, input real scale, input real carry, input real noise);
+    rf0        = rf_trim0;
+    dac_scale  = scale;
+    carry_step = carry;
+    noise_lsb  = noise;
+  endtask
+
+  // Asserts reset in mid-run, sets the pore, and releases reset at a given CLK_SAR position of
+  // the chopper period.
+  task automatic start_case(input string name, input real current, input bit [63:0] mask,
+                            input bit manual_mode, input int release_position, input bit quiet = 1'b0);
     watching = 1'b0;
     #137;
     rst_n = 1'b0;
     #1;
-    check_reset_values(name);
+    if (!quiet) check_reset_values(name);
 
-    rf0        = rf_trim0;
     i_base     = current;
-    event_kind = kind;
-    blocked    = (kind != 0);
+    event_mask = mask;
+    event_done = 1'b0;
+    blocked    = mask[FIRST_GAIN_SAMPLE];
     manual     = manual_mode;
-    v_out      = settled(current - (blocked ? BLOCKADE : 0.0), 0, 0);
+    v_from     = settled(current - (blocked ? event_current : 0.0), 0, 0);
+    v_to       = v_from;
+    t_from     = $realtime;
     samples    = 0;
     gain_steps = 0;
     calibration_samples = 0;
     last_sample_code = -1;
     last_change = 0.0;
+    done_time = 0.0;
     sample_times.delete();
+    sample_codes.delete();
     codes.delete();
     run_codes.delete();
     run_times.delete();
@@ -342,13 +416,21 @@ module tb_orgel_ctrl;
     #2000;
   endtask
 
-  // Checks the outcome of an automatic calibration against the reference.
+  function automatic real residual_now();
+    residual_now = i_base - dac_current(code);
+  endfunction
+
+  function automatic int samples_at_last_code();
+    samples_at_last_code = 0;
+    for (int k = calibration_samples - 1; k >= 0 && sample_codes[k] == code; k--) samples_at_last_code++;
+  endfunction
+
+  // Checks an automatic calibration against the reference.
   task automatic check_calibration(input string name, input outcome_t want, input int want_tries);
     real residual;
-    int  last_run;
     bit  run_ok;
-    $display("  %s: TRIM %0d CODE %0d ZERO %0d CAL_FAIL %b, %0d calibration conversions",
-             name, trim, code, zero, cal_fail, calibration_samples);
+    $display("  %s: TRIM %0d CODE %0d ZERO %0d CAL_FAIL %b, %0d calibration conversions, CAL_DONE %.0f us after release",
+             name, trim, code, zero, cal_fail, calibration_samples, (done_time - release_time) / 1000.0);
     check({name, " done"}, cal_done === 1'b1, "CAL_DONE never rose");
     check({name, " zero"}, zero == want.zero, $sformatf("ZERO %0d, expected %0d", zero, want.zero));
     check({name, " trim"}, trim == want.trim && tap == (8'd1 << want.trim),
@@ -356,8 +438,11 @@ module tb_orgel_ctrl;
     check({name, " code"}, code == want.code, $sformatf("CODE %0d, expected %0d", code, want.code));
     check({name, " fail flag"}, cal_fail == want.fail, $sformatf("CAL_FAIL %0d, expected %0d", cal_fail, want.fail));
     if (want_tries > 0)
-      check({name, " gain tries"}, gain_steps == want_tries,
-            $sformatf("%0d gain steps, expected %0d", gain_steps, want_tries));
+      check({name, " gain tries"}, gain_steps == 2 * want_tries,
+            $sformatf("%0d steps from DAC 0 to 32, expected %0d", gain_steps, 2 * want_tries));
+    if (want.samples > 0)
+      check({name, " conversions"}, calibration_samples == want.samples,
+            $sformatf("%0d calibration conversions, expected %0d", calibration_samples, want.samples));
 
     run_ok = run_codes.size() >= 3;
     for (int k = 1; k < run_codes.size(); k++)
@@ -365,31 +450,33 @@ module tb_orgel_ctrl;
     check({name, " runs on"}, run_ok && muxv === 1'b0,
           $sformatf("%0d run conversions, MUXV %b", run_codes.size(), muxv));
 
-    if (!want.fail && run_codes.size() > 0) begin
-      residual = i_base - DAC_UNIT * code;
-      last_run = int'(zero) - run_codes[run_codes.size() - 1];
-      check({name, " residual"}, last_run <= U_CODES && residual <= 0.5e-9 && residual >= -0.5e-9,
-            $sformatf("ZERO - DOUT %0d codes, residual %.3f nA", last_run, residual * 1e9));
-      check({name, " trimmed Rf"},
-            rf_at(trim) >= 7.5e6 * 0.99 && (trim == 0 || rf_at(trim - 1) < 7.5e6 * 1.01),
-            $sformatf("Rf %.2f Mohm at trim %0d", rf_at(trim) * 1e-6, trim));
+    if (!want.fail) begin
+      residual = residual_now();
+      check({name, " residual"}, residual <= RESIDUAL_LIMIT && residual >= -RESIDUAL_LIMIT,
+            $sformatf("residual %.3f nA", residual * 1e9));
+      if (rf_at(7) * dac_scale >= 7.5e6)
+        check({name, " trimmed Rf"},
+              rf_at(trim) * dac_scale >= 7.5e6 * 0.99 && (trim == 0 || rf_at(trim - 1) * dac_scale < 7.5e6 * 1.01),
+              $sformatf("Rf %.2f Mohm at trim %0d", rf_at(trim) * 1e-6, trim));
     end
   endtask
 
-  // Repeated blockades spoil every gain step, so that case fails at TRIM 0 and CODE 0.
-  task automatic automatic_case(input string name, input real rf_trim0, input real current, input int kind,
-                                input int want_tries);
+  // An event_fails case spoils every gain step, so it must end in CAL_FAIL at TRIM 0 and CODE 0.
+  task automatic automatic_case(input string name, input real current, input bit [63:0] mask = '0,
+                                input int want_tries = 1, input bit event_fails = 1'b0);
     int errors_before, early_before;
     outcome_t want;
     errors_before = timing_errors;
     early_before  = early_conversions;
-    start_case(name, rf_trim0, current, kind, 1'b0, 3);
+    start_case(name, current, mask, 1'b0, 3);
     finish_case(3);
     want = reference(current);
-    if (kind == 2) begin
-      want.trim = 0;
-      want.code = 0;
-      want.fail = 1'b1;
+    if (want_tries > 1) want.samples += 4 * (want_tries - 1);
+    if (event_fails) begin
+      want.trim    = 0;
+      want.code    = 0;
+      want.fail    = 1'b1;
+      want.samples = ZERO_CONVERSIONS + 4 * want_tries;
     end
     check_calibration(name, want, want_tries);
     check({name, " frame timing"}, timing_errors == errors_before,
@@ -398,14 +485,47 @@ module tb_orgel_ctrl;
           $sformatf("%0d conversions too soon after a CODE or TRIM change", early_conversions - early_before));
   endtask
 
+  // Lowest baseline, searched in 1 pA steps from a start, that the reference calibrates to a CODE above a given one
+  function automatic real window_edge(input real start, input int below_code);
+    outcome_t result;
+    window_edge = start;
+    result = reference(window_edge);
+    while (result.code <= below_code && window_edge < start + 2e-9) begin
+      window_edge += 1e-12;
+      result = reference(window_edge);
+    end
+  endfunction
+
+  // SWEEP CHANNELS
+  // Trimmed Rf of 7.2, 7.5 and 8.6 Mohm. The DAC scale error moves the measured Rf away from the true one,
+  // with enough margin from the table's thresholds that noise cannot move the trim.
+  real sweep_rf[3], sweep_scale[3];
+  int  sweep_trim[3];
+
+  initial begin
+    sweep_rf[0] = 5.6e6;         sweep_scale[0] = 1.055; sweep_trim[0] = 2;
+    sweep_rf[1] = 7.5e6 * 7 / 9; sweep_scale[1] = 1.015; sweep_trim[1] = 2;
+    sweep_rf[2] = 8.6e6 * 7 / 8; sweep_scale[2] = 0.985; sweep_trim[2] = 1;
+  end
+
+  function automatic real magnitude(input real x);
+    magnitude = x < 0.0 ? -x : x;
+  endfunction
+
   // STIMULUS
   initial begin
-    outcome_t want;
+    outcome_t want, settled_want;
     real first_offsets[10];
     int  first_codes[$];
     real first_spacing[$];
     bit  same;
     real sync_edge, frame_rise;
+    real boundary, residual, worst, worst_all, worst_base;
+    int  worst_code;
+    int  fails, first_step, settled_step;
+    real short_fraction;
+
+    if ($value$plusargs("seed=%d", sweep_seed)) $display("comparator noise seed %0d", sweep_seed);
 
     // Reset before any clock edge
     rst_n = 1'b0;
@@ -414,43 +534,148 @@ module tb_orgel_ctrl;
     check_reset_values("power-up");
 
     if (NO_WAIT) begin
-      start_case("no waits", 6.0e6, 5e-9, 0, 1'b0, 3);
+      // The first try reads short and its zero readings disagree. From the second try on, the readings
+      // settle into a cycle that repeats itself, so they agree and the short gain loads a trim.
+      set_channel(6.0e6, 1.0, 0.5e-9, 0.0);
+      start_case("no waits", 5e-9, '0, 1'b0, 3);
       finish_case(3);
       want = reference(5e-9);
-      check("no waits: early readings miss the trim", trim != want.trim,
-            $sformatf("TRIM %0d equals the settled choice", trim));
+      settled_step = code_of(settled(5e-9, 0, 32)) - code_of(settled(5e-9, 0, 0));
+      first_step = codes[FIRST_GAIN_SAMPLE] - codes[FIRST_GAIN_SAMPLE - 1];
+      short_fraction = 1.0 - real'(first_step) / settled_step;
+      $display("  no waits: first gain step %0d codes for %0d settled (%.1f%% short), %0d gain tries, TRIM %0d for %0d, CAL_FAIL %b, %0d early conversions",
+               first_step, settled_step, 100.0 * short_fraction, gain_steps / 2, trim, want.trim, cal_fail,
+               early_conversions);
+      check("no waits: gain step reads 20 to 35% short", short_fraction >= 0.20 && short_fraction <= 0.35,
+            $sformatf("%.1f%% short", 100.0 * short_fraction));
+      check("no waits: trim silently wrong", cal_done && !cal_fail && trim != want.trim,
+            $sformatf("DONE %b FAIL %b TRIM %0d for %0d", cal_done, cal_fail, trim, want.trim));
+      check("no waits: early-conversion monitor fires", early_conversions > 0, "no early conversion seen");
     end else begin
       // Calibration over Rf and baseline
-      automatic_case("typical",            6.0e6,  5.0e-9, 0, 1);
-      automatic_case("typical no baseline", 6.0e6,  0.0,    0, 1);
-      automatic_case("typical 15 nA",      6.0e6, 15.0e-9, 0, 1);
-      automatic_case("window edge",        6.0e6,  3.35e-9, 0, 1);
-      check("window edge: stops at ZERO - DOUT = U", code == 6'd6 && int'(zero) - run_codes[0] == U_CODES,
-            $sformatf("CODE %0d, ZERO - DOUT %0d", code, int'(zero) - run_codes[0]));
-      automatic_case("slow Rf",            9.0e6, 12.0e-9, 0, 1);
-      automatic_case("fast Rf",            4.6e6,  2.5e-9, 0, 1);
+      set_channel(6.0e6, 1.0, 0.5e-9, 0.0);
+      automatic_case("typical", 5.0e-9);
+      automatic_case("typical no baseline", 0.0);
+      automatic_case("typical 1.5 nA", 1.5e-9);
+      $display("  typical 1.5 nA: %0d calibration conversions, CAL_DONE %.0f frames after release",
+               calibration_samples, (done_time - release_time) / FRAME_NS);
+      automatic_case("typical 15 nA", 15.0e-9);
+      set_channel(7.98e6, 1.0, 0.5e-9, 0.0);
+      automatic_case("slow Rf", 12.0e-9);
+      set_channel(4.08e6, 1.0, 0.5e-9, 0.0);
+      automatic_case("fast Rf", 2.5e-9);
+
+      // Trim range
+      set_channel(4.08e6, 0.97, 0.5e-9, 0.0);
+      automatic_case("fast Rf, code-32 current 3% low", 5.0e-9);
+      check("fast Rf, code-32 current 3% low: found at TRIM 7", trim == 3'd7 && !cal_fail,
+            $sformatf("TRIM %0d CAL_FAIL %b", trim, cal_fail));
+      set_channel(3.6e6, 1.0, 0.5e-9, 0.0);
+      automatic_case("no trim code, 7.2 Mohm at 7", 5.0e-9);
+      check("no trim code, 7.2 Mohm at 7: TRIM 7 and baseline searched", trim == 3'd7 && code == 6'd10 && !cal_fail,
+            $sformatf("TRIM %0d CODE %0d CAL_FAIL %b", trim, code, cal_fail));
+      set_channel(2.6e6, 1.0, 0.5e-9, 0.0);
+      automatic_case("no trim code, 5.2 Mohm at 7", 5.0e-9);
+      check("no trim code, 5.2 Mohm at 7: TRIM 7 and CAL_FAIL", trim == 3'd7 && code == 6'd0 && cal_fail,
+            $sformatf("TRIM %0d CODE %0d CAL_FAIL %b", trim, code, cal_fail));
 
       // Failures
-      automatic_case("code 63 reached",    6.0e6, 35.0e-9, 0, 1);
-      check("code 63 reached: CODE", code == 6'd63, $sformatf("CODE %0d", code));
-      automatic_case("rail low",           6.0e6, 80.0e-9, 0, 0);
-      check("rail low: fails at A0", cal_fail && calibration_samples == 2,
+      set_channel(6.0e6, 1.0, 0.5e-9, 0.0);
+      automatic_case("code 63 reached", 35.0e-9);
+      check("code 63 reached: CODE", code == 6'd63 && cal_fail, $sformatf("CODE %0d", code));
+      automatic_case("rail low", 80.0e-9, '0, 0);
+      check("rail low: fails at the first gain reading", cal_fail && calibration_samples == FIRST_GAIN_SAMPLE,
             $sformatf("CAL_FAIL %b after %0d conversions", cal_fail, calibration_samples));
-      automatic_case("rail high",          6.0e6, -80.0e-9, 0, 0);
-      automatic_case("negative baseline",  6.0e6, -2.0e-9, 0, 1);
-      automatic_case("trim out of reach",  3.0e6,  2.0e-9, 0, 1);
-      check("trim out of reach: TRIM 7", trim == 3'd7 && cal_fail, $sformatf("TRIM %0d", trim));
+      automatic_case("rail high", -80.0e-9, '0, 0);
+      automatic_case("negative baseline", -2.0e-9);
+
+      // Baseline window
+      boundary = window_edge(2.5e-9, 5);
+      want = reference(boundary);
+      $display("  window at typical: %.3f codes, band %0d codes", reference_window, CONFIRM_BAND);
+      $display("  edge between CODE 5 and 6 at %.3f nA", boundary * 1e9);
+      // 20 pA is 0.2 codes, more than the 1% of a step that the short wait leaves.
+      automatic_case("window edge, just inside", boundary - 20e-12);
+      check("window edge, just inside: CODE 5 after a confirmation", code == 6'd5 && samples_at_last_code() == 4 &&
+            int'(zero) - run_codes[0] <= reference_window && int'(zero) - run_codes[0] + 1 > reference_window,
+            $sformatf("CODE %0d, %0d conversions there, ZERO - DOUT %0d", code, samples_at_last_code(),
+                      int'(zero) - run_codes[0]));
+      automatic_case("window edge, just outside", boundary + 20e-12);
+      check("window edge, just outside: CODE 6", code == 6'd6 && sample_codes[calibration_samples - 2] == 5 &&
+            sample_codes[calibration_samples - 5] == 5,
+            $sformatf("CODE %0d", code));
+      automatic_case("far inside, one conversion", boundary - 0.35e-9);
+      check("far inside, one conversion: no confirmation", samples_at_last_code() == 1,
+            $sformatf("%0d conversions at CODE %0d", samples_at_last_code(), code));
+
+      // A 0.2 nA dip over the first conversion at CODE 5 reads inside; the mean of four reads outside.
+      boundary = window_edge(2.5e-9, 5);
+      event_current = 0.2e-9;
+      event_code = 5;
+      automatic_case("needs the confirmation", boundary + 0.15e-9);
+      check("needs the confirmation: CODE 6, four conversions at CODE 5", code == 6'd6 &&
+            sample_codes[calibration_samples - 2] == 5 && sample_codes[calibration_samples - 5] == 5 &&
+            sample_codes[calibration_samples - 6] == 4,
+            $sformatf("CODE %0d", code));
+      event_code = -1;
+      event_current = BLOCKADE;
 
       // Pore events during the gain step
-      automatic_case("one blockade",       6.0e6,  5.0e-9, 1, 2);
-      automatic_case("repeated blockades", 6.0e6,  5.0e-9, 2, GAIN_TRIES);
-      check("repeated blockades: CAL_FAIL", cal_fail === 1'b1 && cal_done === 1'b1, "");
+      automatic_case("blockade over the first zero reading", 5.0e-9, 64'd1 << FIRST_GAIN_SAMPLE, 2);
+      automatic_case("blockade over the first code-32 reading", 5.0e-9, 64'd1 << (FIRST_GAIN_SAMPLE + 1), 2);
+      automatic_case("blockade over the second code-32 reading", 5.0e-9, 64'd1 << (FIRST_GAIN_SAMPLE + 3), 2);
+      automatic_case("blockade over the first zero reading of every try", 5.0e-9,
+                     (64'd1 << FIRST_GAIN_SAMPLE) | (64'd1 << (FIRST_GAIN_SAMPLE + 4)) | (64'd1 << (FIRST_GAIN_SAMPLE + 8)),
+                     GAIN_TRIES, 1'b1);
+
+      // Blocked at both zero readings and open at both code-32 readings, the pore reads as a smaller gain.
+      start_case("blocked at both zero readings", 5.0e-9, (64'd1 << FIRST_GAIN_SAMPLE) | (64'd1 << (FIRST_GAIN_SAMPLE + 2)),
+                 1'b0, 3);
+      finish_case(3);
+      want = reference(5.0e-9);
+      if (cal_fail || trim == want.trim) begin
+        check("blocked at both zero readings: correct trim or CAL_FAIL", 1'b1, "");
+      end else begin
+        misses++;
+        $display("MISS blocked at both zero readings: TRIM %0d for %0d with CAL_FAIL low", trim, want.trim);
+      end
+
+      // Residual over the baseline range, with comparator noise and the worst carry step
+      seed = sweep_seed;
+      worst_all = 0.0;
+      for (int r = 0; r < 3; r++) begin
+        set_channel(sweep_rf[r], sweep_scale[r], 0.61e-9, 0.25e-3 / LSB);
+        worst = 0.0;
+        fails = 0;
+        for (int step = 0; step <= 60; step++) begin
+          start_case("sweep", step * 0.25e-9, '0, 1'b0, 3, 1'b1);
+          finish_case(1);
+          residual = residual_now();
+          if (cal_fail || !cal_done || residual > RESIDUAL_LIMIT || residual < -RESIDUAL_LIMIT || trim != sweep_trim[r]) begin
+            fails++;
+            $display("  sweep at %.2f Mohm: %.2f nA gives TRIM %0d CODE %0d CAL_FAIL %b, residual %.3f nA",
+                     rf_at(sweep_trim[r]) * 1e-6, step * 0.25, trim, code, cal_fail, residual * 1e9);
+          end
+          if (magnitude(residual) > magnitude(worst)) begin
+            worst = residual;
+            worst_base = step * 0.25;
+            worst_code = code;
+          end
+        end
+        if (magnitude(worst) > magnitude(worst_all)) worst_all = worst;
+        check($sformatf("residual within 0.4 nA from 0 to 15 nA at %.2f Mohm", rf_at(sweep_trim[r]) * 1e-6), fails == 0,
+              $sformatf("%0d of 61 baselines outside", fails));
+        $display("  worst residual at %.2f Mohm: %.3f nA, at a %.2f nA baseline and CODE %0d",
+                 rf_at(sweep_trim[r]) * 1e-6, worst * 1e9, worst_base, worst_code);
+      end
+      $display("worst residual: %.3f nA", worst_all * 1e9);
+      set_channel(6.0e6, 1.0, 0.5e-9, 0.0);
 
       // Reset release at every CLK_SAR position of the chopper period
       for (int position = 0; position < 10; position++) begin
         int errors_before;
         errors_before = timing_errors;
-        start_case($sformatf("release at %0d us", position), 6.0e6, 5.0e-9, 0, 1'b0, position);
+        start_case($sformatf("release at %0d us", position), 5.0e-9, '0, 1'b0, position);
         finish_case(2);
 
         // The frame may start on the first chopper rising edge one CLK_SAR cycle after the
@@ -482,9 +707,9 @@ module tb_orgel_ctrl;
       // Manual mode
       trim_in = 3'd5;
       code_in = 6'd17;
-      start_case("manual", 6.0e6, 5.0e-9, 0, 1'b1, 6);
+      start_case("manual", 5.0e-9, '0, 1'b1, 6);
       finish_case(6);
-      check("manual: zero conversion only", calibration_samples == 1 && zero == code_of(VCM),
+      check("manual: zero conversions only", calibration_samples == ZERO_CONVERSIONS && zero == code_of(VCM),
             $sformatf("%0d calibration conversions, ZERO %0d", calibration_samples, zero));
       check("manual: pins taken", cal_done && !cal_fail && trim == 3'd5 && tap == 8'b0010_0000 && code == 6'd17,
             $sformatf("DONE %b FAIL %b TRIM %0d TAP %b CODE %0d", cal_done, cal_fail, trim, tap, code));
@@ -510,9 +735,10 @@ module tb_orgel_ctrl;
     #1;
     check_reset_values("final");
     check("no unknown output after reset", reset_unknowns == 0, $sformatf("%0d unknown samples", reset_unknowns));
-    check("tap one-hot", tap_errors == 0, $sformatf("%0d lag updates without a one-hot TAP", tap_errors));
+    check("tap one-hot", tap_errors == 0, $sformatf("%0d channel updates without a one-hot TAP", tap_errors));
 
     $display("reset unknowns: %0d", reset_unknowns);
+    $display("%0d listed misses", misses);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "testbench failed");
     $finish;

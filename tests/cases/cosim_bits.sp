@@ -2,14 +2,21 @@ orgel_ctrl d_cosim bit order smoke test
 
 * STIMULUS
 * Manual mode with TRIM_IN = 6 and CODE_IN = 37, neither of which reads the same bit-reversed.
-* COMP gives 809 in the zero conversion (bits at 249 to 258 us) and 453 in the first run conversion.
+* COMP gives 809, 809, 810 and 810 in the four zero conversions (bits at 249 to 258 us and every 50 us
+* after), so ZERO is their mean rounded up to 810, and 453 in the first run conversion.
 vsar  a_clk_sar  0 pulse(0 1.2 0 5n 5n 495n 1u)
 vchop a_clk_chop 0 pulse(0 1.2 0 5n 5n 4995n 10u)
 vrst  a_rst_n    0 pwl(0 0 2.3u 0 2.305u 1.2)
 vcomp a_comp     0 pwl(0 0 248.5u 0 248.505u 1.2 250.5u 1.2 250.505u 0 252.5u 0 252.505u 1.2
 + 253.5u 1.2 253.505u 0 254.5u 0 254.505u 1.2 255.5u 1.2 255.505u 0 257.5u 0 257.505u 1.2
-+ 258.5u 1.2 258.505u 0 299.5u 0 299.505u 1.2 302.5u 1.2 302.505u 0 305.5u 0 305.505u 1.2
-+ 306.5u 1.2 306.505u 0 307.5u 0 307.505u 1.2 308.5u 1.2 308.505u 0)
++ 258.5u 1.2 258.505u 0 298.5u 0 298.505u 1.2 300.5u 1.2 300.505u 0 302.5u 0 302.505u 1.2
++ 303.5u 1.2 303.505u 0 304.5u 0 304.505u 1.2 305.5u 1.2 305.505u 0 307.5u 0 307.505u 1.2
++ 308.5u 1.2 308.505u 0 348.5u 0 348.505u 1.2 350.5u 1.2 350.505u 0 352.5u 0 352.505u 1.2
++ 353.5u 1.2 353.505u 0 354.5u 0 354.505u 1.2 355.5u 1.2 355.505u 0 356.5u 0 356.505u 1.2
++ 357.5u 1.2 357.505u 0 398.5u 0 398.505u 1.2 400.5u 1.2 400.505u 0 402.5u 0 402.505u 1.2
++ 403.5u 1.2 403.505u 0 404.5u 0 404.505u 1.2 405.5u 1.2 405.505u 0 406.5u 0 406.505u 1.2
++ 407.5u 1.2 407.505u 0 449.5u 0 449.505u 1.2 452.5u 1.2 452.505u 0 455.5u 0 455.505u 1.2
++ 456.5u 1.2 456.505u 0 457.5u 0 457.505u 1.2 458.5u 1.2 458.505u 0)
 vhigh a_high 0 1.2
 vlow  a_low  0 0
 
@@ -49,7 +56,22 @@ abridge_out [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid
 
 .control
 set num_threads=1
-tran 10n 320u
+
+* CONTROLLER IMAGE
+* The Icarus shim can hang at the start of the transient when the image does not load, so the image
+* is run once on its own first. When that fails the raw file is removed, the load below fails too,
+* and image_loads stays 0 in the constants plot.
+let image_loads = 1
+write build/rtl/orgel_ctrl_loads.raw image_loads
+let image_loads = 0
+shell vvp -n build/rtl/orgel_ctrl.vvp || rm -f build/rtl/orgel_ctrl_loads.raw
+load build/rtl/orgel_ctrl_loads.raw
+if image_loads = 0
+  echo "cosim_bits: build/rtl/orgel_ctrl.vvp does not run, FAIL"
+  quit 1
+end
+
+tran 10n 470u
 
 * GROUP VALUES
 let dout = v(v_dout0) + 2*v(v_dout1) + 4*v(v_dout2) + 8*v(v_dout3) + 16*v(v_dout4)
@@ -65,16 +87,19 @@ let tap = v(v_tap0) + 2*v(v_tap1) + 4*v(v_tap2) + 8*v(v_tap3) + 16*v(v_tap4)
 let flags = v(v_dvalid) + 2*v(v_cal_done) + 4*v(v_cal_fail) + 8*v(v_muxv) + 16*v(v_track) + 32*v(v_top)
 
 * CHECK POINTS
-* In reset, top plate open, MSB trial, zero result, tracking again, first run result.
+* In reset, top plate open, MSB trial, first and third zero conversions, last zero conversion, tracking
+* again with the pins taken, first run result.
 * Columns: DOUT, ZERO, B, TRIM, CODE, TAP, flags (DVALID 1, CAL_DONE 2, CAL_FAIL 4, MUXV 8, TRACK 16, TOP 32).
-compose when values 1u 247.8u 248.3u 258.3u 259.3u 308.3u
+compose when values 1u 247.8u 248.3u 258.3u 358.3u 408.3u 409.3u 458.3u
 compose want values
 +   0   0   0 0  0  1 56
 +   0   0   0 0  0  1 24
 +   0   0 512 0  0  1  8
-+ 809 809 809 0  0  1  3
-+ 809 809 809 6 37 64 50
-+ 453 809 453 6 37 64  3
++ 809   0 809 0  0  1  9
++ 810   0 810 0  0  1  9
++ 810 810 810 0  0  1  3
++ 810 810 810 6 37 64 50
++ 453 810 453 6 37 64  3
 
 let failures = 0
 let checks = 0
@@ -95,9 +120,9 @@ while index < length(when)
 end
 
 if failures = 0
-  echo "cosim_smoke: $&checks checks, PASS"
+  echo "cosim_bits: $&checks checks, PASS"
 else
-  echo "cosim_smoke: $&failures of $&checks checks failed, FAIL"
+  echo "cosim_bits: $&failures of $&checks checks failed, FAIL"
   quit 1
 end
 .endc
