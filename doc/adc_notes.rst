@@ -88,8 +88,11 @@ Comparator
 ----------
 
 The StrongARM latch evaluates while CLK is high. Its input pair is small (1 um by 0.26 um) and its tail weak
-(0.4 um), and two 363 fF MIM capacitors on the integrating nodes set the integration time, and with it the
-noise. Inverters isolate the latch nodes from the NOR SR latch, and OUT is the buffered SR state.
+(0.4 um by 0.26 um), and two 363 fF MIM capacitors on the integrating nodes set the integration time, and with it
+the noise. Inverters isolate the latch nodes from the NOR SR latch, and OUT is the buffered SR state. The latch, the
+tail and the isolating inverters are 0.26 um long. With minimum length a divergent Newton step in the final
+regeneration stopped 13 of 20 comparator-alone runs at slow within 200 decisions, and at 0.26 um one (design notes).
+The figures below were taken with the minimum-length latch and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -223,10 +226,9 @@ All runs are on the schematics with estimated wire loads, and use the comparator
      - open
      -
 
-Every stop at slow lies 30 to 45 ns after a comparator clock edge, in the latch's regeneration (at 102.04 us in
-sample 2 the integrating nodes sat at 0.47 and 0.48 V and the latch nodes at 0.95 and 0.85 V, having started
-63 mV above VDD). The two mismatch samples also printed an Icarus 'time reversal' at 92.50 us, before their
-stops. The slow row waits for the reworked comparator.
+With the reworked comparator (``signoff sim signoff/orgel_pore.toml adc_dc --corner slow``, 20 mismatch samples,
+schematic) 15 samples ran to the end and read -1.20 to +1.20 LSB. Samples 9, 13, 14, 17 and 19 stopped with
+'timestep too small' 35 to 47 ns after a comparator clock edge, so the row is not measured and stays pending.
 
 Design problems met
 -------------------

@@ -15,7 +15,7 @@ delay tables that `sizing/tables.py` generates with ngspice.
                   |     |                   |
  pore  IN   +-----+-----+-------------------+-----+
  ---+------>| tia_core: CH1 > OTA1 > CH2 > OTA2   |--- TIA_OUT --+
-    |       | Rf taps 6.0..11.25 Mohm (TRIM) || Cf|              |
+    |       | Rf taps 6.0..12.0 Mohm (TRIM)  || Cf|              |
     |       +-------------------------------------+              v
     |                                                +------------------------+
     +<--- baseline_dac (6 b, 0.5 nA) <--- CODE[5:0]  | sar_cdac: mux, 10 b    |
@@ -29,24 +29,28 @@ delay tables that `sizing/tables.py` generates with ngspice.
 
 ## Results
 
-Figures from `signoff run signoff/orgel_pore.toml` (the CI job), on the schematic netlists with estimated wire loads.
-No block is drawn yet, so no figure comes from an extracted layout, and the model is not built.
+Figures from `signoff sim signoff/orgel_pore.toml BENCH` on the schematic netlists with estimated wire loads, with the
+current blocks. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. The margin
+is the distance of the worst corner to the nearer limit.
 
-| row | limit | typical | slow | fast | run |
-|---|---|---|---|---|---|
-| transimpedance (MOhm) | 5.5 to 9.5 | 7.53 (trim 2) | 8.39 (trim 0) | 7.64 (trim 7) | `tia_gain`, schematic |
-| input noise, 10 Hz to 2 kHz (pArms) | at most 4 | 3.20 | 3.21 | 3.36 | `tia_noise`, schematic, .noise estimate of the unchopped circuit |
-| CH1 switching term (pArms), beside the noise | recorded | 1.06 | 1.01 | 1.13 | `tia_noise`, schematic, from the operating point's Cx |
-| noise at DAC code 30 (pArms) | recorded | 8.80 | 9.11 | 8.47 | `tia_noise`, schematic |
-| phase margin (deg), worst of 8 cases | at least 55 | 84.0 | 102.5 | 61.5 | `tia_loop`, schematic |
-| offset (uV), 20 mismatch samples | within +-200 | 2.7 to 176.6 | | | `tia_offset`, schematic, typical corner |
-| ADC code error (LSB), 20 samples | within +-2 | | not measured | | `adc_dc`: the transient stops at 174 us |
-| residual baseline (nA) | within +-0.5 | not met | | | `channel`: the transient stops at 1.06 ms (typical) |
-| gain from codes (MOhm) | 5.5 to 9.5 | not met | not met | not run to the end | `channel`: stops at 1.06 ms (typical) and 303 us (slow) |
-| power (uW) | at most 120 | not met | | | `channel`; the controller's share is not measured yet |
+| row | limit | typical | slow | fast | margin | run |
+|---|---|---|---|---|---|---|
+| transimpedance (MOhm) | 5.5 to 9.5 | 7.74 (trim 2) | 8.39 (trim 0) | 7.57 (trim 6) | 1.11 | `tia_gain`, schematic |
+| the same, DAC reference 3% low (MOhm) | 5.5 to 9.5 | | | 7.57 (trim 6) | 1.93 | `tia_gain --at dacref_low=0.03`, schematic |
+| input noise, 10 Hz to 2 kHz (pArms) | at most 4 | 3.15 | 3.21 | 3.38 | 0.62 | `tia_noise`, schematic, .noise estimate of the unchopped circuit |
+| CH1 switching term (pArms), beside the noise | recorded | 1.06 | 1.01 | 1.13 | | `tia_noise`, schematic, from the operating point's Cx |
+| noise at DAC code 30 (pArms) | recorded, aim 5 | 6.72 | 7.07 | 6.46 | | `tia_noise`, schematic |
+| phase margin (deg), worst of 8 cases | at least 55 | 83.6 | 102.0 | 61.1 | 6.1 | `tia_loop`, schematic |
+| offset (uV), 20 mismatch samples | within +-200 | -43 to 83 | | | 117 | `tia_offset`, schematic, typical corner |
+| ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | not measured | | | `adc_dc`: 15 of 20 slow samples read -1.20 to +1.20, 5 stop |
+| residual baseline (nA) | within +-0.5 | not measured | | | | `channel`: the transient stops at 1204.5 us |
+| gain from codes (MOhm) | 5.5 to 9.5 | not measured | not measured | not run | | `channel`: stops at 1204.5 us (typical) and 359 us (slow) |
+| power (uW) | at most 120 | not measured | | | | `channel`; neither share is measured yet |
 
-Every unmet or unbuilt row is listed with its reason in `signoff/pending`. The rows of the model, the logic bench and
-the controller's flow are not built yet. The whole-channel run is described in `doc/design_notes.rst`.
+Every unmet or unbuilt row is listed with its reason in `signoff/pending`. The whole-channel and SAR transients still stop
+with "timestep too small" in some comparator decisions. `doc/design_notes.rst` gives the cause (a divergent Newton iterate
+that the kit's PSP 103.6 gate-current terms turn into NaN, from which ngspice cannot step back) and what was tried. The
+slow and fast offset samples, run outside CI, are in `doc/frontend_notes.rst`.
 
 ## Set-up
 
@@ -58,10 +62,11 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make channel      # builds the controller and runs the whole-channel bench at the typical corner
-make test         # builds the controller and runs the tests (python3 -m pytest -q tests)
+make test         # installs the Python requirements, builds, and runs the tests (python3 -m pytest -q tests)
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it needs, builds, runs the tests and
+`make bench NAME=tia_loop CORNER=slow` runs one bench at one corner, `make offset-corners` runs the offset samples at
+slow and fast outside CI, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it needs, builds, runs the tests and
 the sign-off, prints `signoff/pending` and each bench's run time.
 
 ## Ports
@@ -75,7 +80,7 @@ the sign-off, prints `signoff/pending` and each bench's run time.
 | IBIAS | reference | 1 uA sunk into the channel |
 | CLK_SAR | digital in | 1 MHz SAR clock, 50 cycles a conversion |
 | CLK_CHOP | digital in | 100 kHz chopper clock, CLK_SAR divided by 10; it must change on CLK_SAR rising edges, and the controller samples it on falling edges |
-| RST_N | digital in | asynchronous reset; its release starts the calibration. Calibrate again after any temperature change of 25 K, because rhigh moves by 6% over 25 K and the trimmed Rf can leave 5.5 to 9.5 Mohm |
+| RST_N | digital in | asynchronous reset; its release starts the calibration. Calibrate again after any cooling of 25 K: rhigh moves by -2300 ppm/K, and the largest trimmed Rf (8.57 Mohm, 8.83 with the DAC's 3% scale error) reaches 9.5 Mohm after 42 K (30 K) of cooling from 70 C |
 | MANUAL, TRIM_IN[2:0], CODE_IN[5:0] | digital in | manual mode, sampled at reset release: the zero conversion runs, then TRIM and CODE follow the pins |
 | DOUT[9:0], DVALID | digital out | conversion result and its one-cycle strobe, for every conversion |
 | ZERO[9:0] | digital out | code of the conversion of VCM, the zero-current code |
@@ -87,11 +92,30 @@ After CAL_FAIL the channel still converts with the TRIM and CODE that it had, so
 
 ### Calibration
 
-After RST_N rises the controller waits 4 frames, converts VCM into ZERO, and measures the gain at TRIM 0 from the codes
-with the DAC at 0 and at 32 (16 nA). It converts at DAC 0 once more after code 32 and repeats the step (three tries) when
-the two zero readings differ by more than 2 codes. TRIM is the smallest code whose Rf is at least 7.5 Mohm. CODE then rises
-from 0 until ZERO - DOUT is at most 3 codes. Every change of CODE or TRIM is followed by 4 frames of settling (2 in the
-baseline search) before the next conversion. The waits, the window and the gain target are parameters of `rtl/orgel_ctrl.sv`.
+After RST_N rises the controller waits 4 frames and converts VCM four times; ZERO is the rounded mean. The gain step at
+TRIM 0 converts with the DAC at 0, 32 (16 nA), 0 and 32, each after 4 frames of settling. Both zero readings and both code-32
+readings must agree within 2 codes, or the step repeats (three tries, then CAL_FAIL). TRIM is the smallest code whose Rf,
+Rseg x (7 + TRIM), is at least 7.5 Mohm. If none is, TRIM 7 is kept while it gives at least 5.5 Mohm, and CAL_FAIL is raised
+below that.
+
+CODE then rises from 0, with 2 frames of settling after each step, until ZERO - DOUT is at most 3/5 of one DAC step as the gain
+step measured it. A reading within 2 codes of that window is decided on the mean of four conversions. The waits, the number
+of zero conversions, the window and the gain target are parameters of `rtl/orgel_ctrl.sv`.
+
+| parameter | value | meaning |
+|---|---|---|
+| SETTLE_FRAMES | 4 | frames after reset release before the first conversion |
+| ZERO_CONVERSIONS | 4 | conversions of VCM averaged into ZERO |
+| WAIT_FRAMES | 4 | settling after each CODE change of the gain step and after the TRIM load |
+| STEP_WAIT_FRAMES | 2 | settling after each CODE step of the baseline search |
+| GAIN_TOLERANCE | 2 | codes by which the two zero readings, and the two code-32 readings, may differ |
+| GAIN_TRIES | 3 | gain steps before CAL_FAIL |
+| GAIN_TARGET | 1076 | gain x (7 + TRIM) for Rf of 7.5 Mohm, gain in codes for 16 nA at TRIM 0 |
+| GAIN_FLOOR | 789 | gain x 14 for Rf of 5.5 Mohm at TRIM 7 |
+| WINDOW_NUM / WINDOW_DEN | 3 / 5 | baseline window as a share of one DAC step |
+| CONFIRM_BAND | 2 | codes each side of the window decided on a mean |
+| CONFIRM_CONVERSIONS | 4 | conversions in that mean |
+| NEGATIVE_LIMIT | 8 | codes above ZERO at CODE 0 that raise CAL_FAIL |
 
 ### Conversion frame
 
