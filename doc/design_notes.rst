@@ -166,7 +166,10 @@ tenfold and leaves it unchanged at typical, at about one stop in two thousand de
 bounds a Newton iterate, so none of these removes the failure. Simulator options only move the time points (itl4,
 reltol, rshunt, cshunt and the integration method were tried by the first cut) and are not used. Whether a given bench
 runs to its end is decided by its own time points, which do not change between runs of the same netlist. The runs that
-back each row are named in the review table and in ``signoff/pending``.
+back each row are named in the review table and in ``signoff/pending``. With the committed comparator the channel stops at
+1204.5 us at typical and at 359 us at slow. At fast it calibrates completely (CAL_DONE at 1911.5 us, trim 6, code 3) and
+stops at 1958 us, 46.5 us later, after an Icarus 'time reversal' at 1601.5 us. adc_dc at slow runs 15 of 20 samples to
+the end.
 
 Other failures of this round
 ----------------------------

@@ -150,7 +150,9 @@ were rerun in short copies.
        ngspice's OSDI interface restarts every retry from that iterate (design notes). The latch, tail and isolating
        inverters moved to 0.26 um, which cuts the stops at slow more than tenfold. No circuit change bounds an iterate, so
        the failure is rarer, not gone.
-     - R1-1-RESULT
+     - Not met, pending as ``orgel_pore:spec:main_typical`` and ``main_corners``: ``channel`` stops at 1204.5 us
+       (typical), 359 us (slow) and 1958 us (fast, after a complete calibration), and ``adc_dc`` at slow runs 15 of 20
+       samples to the end (-1.20 to +1.20 LSB)
    * - R1-2
      - medium
      - adc_dc clocks the comparator 50 times a frame without afe's gated clock, and prints -2046 built from placeholders

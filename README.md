@@ -44,7 +44,7 @@ is the distance of the worst corner to the nearer limit.
 | offset (uV), 20 mismatch samples | within +-200 | -43 to 83 | | | 117 | `tia_offset`, schematic, typical corner |
 | ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | not measured | | | `adc_dc`: 15 of 20 slow samples read -1.20 to +1.20, 5 stop |
 | residual baseline (nA) | within +-0.5 | not measured | | | | `channel`: the transient stops at 1204.5 us |
-| gain from codes (MOhm) | 5.5 to 9.5 | not measured | not measured | not run | | `channel`: stops at 1204.5 us (typical) and 359 us (slow) |
+| gain from codes (MOhm) | 5.5 to 9.5 | not measured | not measured | not measured | | `channel`: stops at 1204.5 us (typical), 359 us (slow), and 1958 us (fast, after CAL_DONE at 1911.5 us with trim 6) |
 | power (uW) | at most 120 | not measured | | | | `channel`; neither share is measured yet |
 
 Every unmet or unbuilt row is listed with its reason in `signoff/pending`. The whole-channel and SAR transients still stop
