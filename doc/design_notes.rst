@@ -179,7 +179,9 @@ Other failures of this round
   gated by NAND(Bk, REFER) and NOR(Bk, RENB).
 - **A settled decision flipped at typical in adc_dc.** At the CLK_SAR rising edge after the bit-5 decision the latch
   went from 1.2/0 V to 0.14/1.01 V within one 0.2 ns step, and the SR latch took the wrong state. The analog truncation
-  tolerance of 7 let that step through. The SAR bench now sets ``xtrtol=3``.
+  tolerance of 7 let that step through. The SAR bench now sets ``xtrtol=3``. The channel bench still sets 7, and its
+  calibration readings (515, 504, 630, 503 at typical) show no such flip, but a wrong decision there would not be
+  caught. Moving it to 3 changes every time point of the channel and is left for the next channel runs.
 - **adc_dc spent 250 of its 410 us before the first reading.** The bench's controller image now has no settling
   frames and a single zero conversion.
 - **A pore event over one code-32 reading loaded a wrong trim.** The gain step compared only its two zero readings.
