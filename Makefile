@@ -2,9 +2,9 @@
 PYTHON ?= python3
 CONFIG := signoff/orgel_pore.toml
 
-.PHONY: all benches tables test signoff channel bench offset-corners clean
+.PHONY: all benches layout layout-png tables test signoff channel bench offset-corners crossings op-points clean
 
-all: rtl benches
+all: rtl benches layout
 
 include rtl/rtl.mk
 
@@ -16,6 +16,27 @@ benches: $(CHANNEL_VVP)
 $(CHANNEL_VVP): $(RTL_SOURCES) benches/channel_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s channel_cosim -o $@ $(RTL_SOURCES) benches/channel_cosim.sv
+
+# DRAWN TIA CORE
+# The kit's PCells need KLayout's Python ($$PYTHON_EXE); the drawn GDS must pass the project's own rule check.
+TIA_GDS := build/gds/tia_core.gds
+
+layout: $(TIA_GDS)
+
+# the layout script and its check import gdstk
+REQUIREMENTS := build/requirements.stamp
+
+$(REQUIREMENTS): requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+$(TIA_GDS): layout/tia_core.py layout/rule_check.py analog/tia_core.spice $(REQUIREMENTS)
+	$(PYTHON) layout/tia_core.py $@
+	$(PYTHON) layout/rule_check.py $@ || { rm -f $@; exit 1; }
+
+layout-png: $(TIA_GDS)
+	$(PYTHON) layout/tia_core.py --png $(TIA_GDS) doc/tia_core_layout.png
 
 # Sizing tables are committed; this regenerates them from the kit's models.
 tables:
@@ -38,6 +59,14 @@ bench: all
 # Offset samples at the slow and fast corners, outside CI; results are kept in doc/frontend_notes.rst
 offset-corners: all
 	signoff sim $(CONFIG) tia_offset --corner slow,fast -j 3 --out build/signoff/tia_offset_corners
+
+# Crossings of the specification's ranges, outside CI; results are kept in doc/crossings.rst
+crossings: all
+	signoff run benches/crossings.toml -j 2
+
+# Operating point of every tia_core device at the three corners, outside CI; kept in doc/frontend_notes.rst
+op-points: all
+	signoff sim $(CONFIG) tia_op --corner typical,slow,fast --schematic -j 2 --out build/signoff/tia_op
 
 clean:
 	rm -rf build

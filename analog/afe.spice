@@ -40,7 +40,7 @@ xit6 tb6 TAP6 VDD VSS sg13g2_inv_1
 xit7 tb7 TAP7 VDD VSS sg13g2_inv_1
 
 * BASELINE DAC
-xdac IN VCM ib_dac d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 VDD VSS baseline_dac
+xdac IN VCM ib_dac ib_dac d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 VDD VSS baseline_dac
 xbd0 d0 CODE0 VDD VSS sg13g2_buf_1
 xbd1 d1 CODE1 VDD VSS sg13g2_buf_1
 xbd2 d2 CODE2 VDD VSS sg13g2_buf_1

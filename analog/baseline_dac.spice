@@ -1,4 +1,4 @@
-.subckt baseline_dac IN VCM IREF D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 VDD VSS
+.subckt baseline_dac IN VCM IREF FOLLOWER_GATE D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 VDD VSS
 
 * REFERENCE
 * A follower drives the gate line so that the reference runs saturated, its drain held a cascode Vgs
@@ -13,13 +13,15 @@ xr4 r3 g VSS VSS sg13_lv_nmos w=52u l=20u ng=40 as=10.27p ad=9.88p ps=70.4u pd=6
 xmcr IREF VCM nr VSS sg13_lv_nmos w=10u l=2u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
 * follower: seven 0.15/10 um in series, 2 Mohm bias resistor. IREF sits above VCM at typical and slow; at fast
 * it falls to 0.38 V with the cascode in triode, and the code-32 current reads 2.6% high there.
-xmf1 VDD IREF f1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmf2 f1 IREF f2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmf3 f2 IREF f3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmf4 f3 IREF f4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmf5 f4 IREF f5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmf6 f5 IREF f6 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmf7 f6 IREF g VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The gates have their own port, FOLLOWER_GATE, so that dac_loop can break the loop there. Outside that bench
+* it is tied to IREF.
+xmf1 VDD FOLLOWER_GATE f1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmf2 f1 FOLLOWER_GATE f2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmf3 f2 FOLLOWER_GATE f3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmf4 f3 FOLLOWER_GATE f4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmf5 f4 FOLLOWER_GATE f5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmf6 f5 FOLLOWER_GATE f6 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmf7 f6 FOLLOWER_GATE g VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xrg g VSS VSS rhigh w=0.5u l=617.55u
 * 12 pF against the gate line of 10700 um2: 1% undershoot on a 5% reference step at slow, a time constant near
 * 80 us at fast. With 4.5 pF the undershoot reached 32% at slow.

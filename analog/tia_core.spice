@@ -1,7 +1,8 @@
 .subckt tia_core IN OUT FB VCM IB_OTA P1 P1B P2 P2B T0 T1 T2 T3 T4 T5 T6 T7 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 VDD VSS
 
 * INPUT CHOPPER CH1
-* 263 kohm a gate at VCM at ss (slow switch table), the smallest gate under 0.5 Mohm
+* 422 kohm a gate at VCM at ss, under 0.5 Mohm. The switch table at 1 um, scaled to 0.3 um, gave 263 kohm:
+* a narrow gate is weaker than its width says.
 xch1n1 IN P1 g1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xch1p1 IN P1B g1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xch1n2 VCM P1 g2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -25,15 +26,16 @@ xm5a s IB_OTA VDD VDD sg13_lv_pmos w=10u l=5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=1
 
 * OUTPUT CHOPPER CH2
 * The pair drains swap between the diode branch (gl) and the output branch (x); both sit at the same level.
-* 17 kohm at 0.49 V at ss: the switches carry the 50 nA branch currents close to threshold, and at
-* 0.5 um their drop and its mismatch left millivolts of offset at the slow corner
+* About 40 kohm at ss, where the pair drains sit at 0.54 V. The switches carry the 50 nA branch currents close
+* to threshold, and at 0.5 um their drop and its mismatch left millivolts of offset at the slow corner.
 xch2a d1 P1 gl VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xch2b d2 P1 x VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xch2c d1 P2 x VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xch2d d2 P2 gl VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CASCODES
-* keep the load's drain off the output swing; A1 near 1000
+* keep the load's drain off the output swing. A1 is 172 at tt, 410 at ss and 51 at ff, set by the gate leakage
+* of xm6 on x rather than by the cascodes.
 xmc3 gl vbc e1 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmc4 x vbc e2 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -57,7 +59,8 @@ xm4c n4b gl n4c VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0
 xm4d n4c gl VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * CASCODE BIAS
-* 40 nA into a load replica under a cascode of ten times the width, so e1 and e2 sit about 0.1 V below gl
+* 40 nA into a load replica under a cascode of ten times the width. e1 and e2 sit 0.14 V below gl, which
+* leaves the cascodes at their Vdsat (10 mV short of it at ff).
 xmpb vbc IB_OTA VDD VDD sg13_lv_pmos w=4u l=5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmcb vbc vbc eb VSS sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmra eb eb nba VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -111,8 +114,8 @@ xrf11 tap3 tap4 VSS rhigh w=0.5u l=264.61u
 xrf12 tap4 tap5 VSS rhigh w=0.5u l=264.61u
 xrf13 tap5 tap6 VSS rhigh w=0.5u l=264.61u
 xrf14 tap6 tap7 VSS rhigh w=0.5u l=264.61u
-* 263 kohm a gate at VCM at ss, the conducting gate always at VCM; the small gate keeps its leakage into IN
-* near 8 pA at ff and 70 C
+* 422 kohm a gate at VCM at ss, the conducting gate always at VCM. The small gate keeps its leakage into IN
+* near 8 pA at ff and 70 C.
 xtapn0 tap0 T0 IN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtapp0 tap0 TB0 IN VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtapn1 tap1 T1 IN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -131,17 +134,4 @@ xtapn7 tap7 T7 IN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 xtapp7 tap7 TB7 IN VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 4 pF
 xcf FB IN cap_cmim w=51.59u l=51.59u mm_ok=1
-
-* WIRE LOADS
-xwg1 g1 VSS cparasitic c=2f
-xwg2 g2 VSS cparasitic c=2f
-xws s VSS cparasitic c=2f
-xwd1 d1 VSS cparasitic c=2f
-xwd2 d2 VSS cparasitic c=2f
-xwgl gl VSS cparasitic c=2f
-xwx x VSS cparasitic c=3f
-xwe1 e1 VSS cparasitic c=3f
-xwe2 e2 VSS cparasitic c=3f
-xwf3 f3 VSS cparasitic c=3f
-xwf4 f4 VSS cparasitic c=3f
 .ends tia_core

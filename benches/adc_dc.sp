@@ -92,9 +92,10 @@ xcmp vcm tp clk_cmp cmp_out vdd 0 comparator
 .tran 0.5u {tend}
 
 .control
-* ngspice lowers trtol to 1 whenever XSPICE devices are present. With the analog default of 7 a settled latch
-* flipped within one step after a clock edge at typical. 3 gave the codes of 1 in three quarters of its time.
-set xtrtol=3
+* ngspice lowers trtol to 1 whenever XSPICE devices are present, and this bench keeps it there. With 7 a settled
+* latch flipped within one step after a clock edge at typical; with 3 the same happened at ss and 1.32 V, where the
+* code error read 2.20 LSB instead of 0.20.
+set xtrtol=1
 save v(vin) v(vrefp) v(vrefn) v(dvalid_p) v(dout0_p) v(dout1_p) v(dout2_p) v(dout3_p) v(dout4_p)
 + v(dout5_p) v(dout6_p) v(dout7_p) v(dout8_p) v(dout9_p)
 run
@@ -173,6 +174,9 @@ if ok
 else
   echo "adc_dc: no code_error_lsb"
 end
+* PROCESSOR TIME
+* The start-up folder that signoff writes (build/signoff/NAME/spice) lies four levels below the project; CI sums these figures
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/cpu_time.py
 * In batch mode ngspice would run the .tran card a second time after this block.
 quit
 .endc

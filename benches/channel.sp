@@ -64,8 +64,9 @@ xafe in tia_out vcm vrefp vrefn ibias clk_sar clk_chop
 + tap0_a tap1_a tap2_a tap3_a tap4_a tap5_a tap6_a tap7_a code0_a code1_a code2_a code3_a code4_a code5_a
 + muxv_a track_a top_a b0_a b1_a b2_a b3_a b4_a b5_a b6_a b7_a b8_a b9_a comp vdd 0 afe
 
-* XSPICE devices would otherwise cut trtol to 1, which doubles the time points of every clock edge.
-.options xtrtol=7
+* ngspice cuts trtol to 1 whenever XSPICE devices are present, and this bench keeps it there: with a looser
+* tolerance a settled latch can flip within one step after a clock edge (SAR ADC notes).
+.options xtrtol=1
 
 * The timer ends the run once the -40 nA step has been converted; 3.2 ms leaves room for one gain retry.
 .tran 0.2u 3.2m
@@ -89,6 +90,9 @@ if tpos > 100e-6
 else
   echo error: the first pore step was not reached, so no power is measured
 end
+* PROCESSOR TIME
+* The start-up folder that signoff writes (build/signoff/NAME/spice) lies four levels below the project; CI sums these figures
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/cpu_time.py
 * In batch mode ngspice would run the .tran card a second time after this block.
 quit
 .endc

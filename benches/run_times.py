@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
-"""Wall time of every bench run that signoff left in its build folder."""
+"""Processor and wall time of every bench run that signoff left in its build folder."""
 
+import re
 import sys
 from pathlib import Path
 
+CPU = re.compile(r"^cpu_seconds = ([\d.]+)\s*$", re.M)
+
 
 def run_times(root):
-    """{bench: [seconds of each run]} from the first and last file written in each run folder."""
+    """{bench: [(cpu seconds or None, wall seconds) of each run]}.
+
+    Each deck prints its ngspice process's own processor time last. Wall time spans the first and the last file
+    written in the run's folder."""
     spec = Path(root, "spec")
     if not spec.is_dir():
         raise FileNotFoundError(f"{spec} does not exist: signoff ran no bench")
@@ -14,23 +20,42 @@ def run_times(root):
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             stamps = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
-            if stamps:
-                found.setdefault(bench.name, []).append(max(stamps) - min(stamps))
+            if not stamps:
+                continue
+            log = run / "run.log"
+            cpu = CPU.findall(log.read_text(errors="replace")) if log.is_file() else []
+            found.setdefault(bench.name, []).append((float(cpu[-1]) if cpu else None, max(stamps) - min(stamps)))
     return found
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: run_times.py BUILD_FOLDER", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: run_times.py BUILD_FOLDER ...", file=sys.stderr)
         return 2
+    found = {}
     try:
-        found = run_times(argv[1])
+        for folder in argv[1:]:
+            prefix = f"{Path(folder).name}:" if len(argv) > 2 else ""
+            found.update({prefix + bench: runs for bench, runs in run_times(folder).items()})
     except FileNotFoundError as error:
         print(f"run_times: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':<12} {'runs':>5} {'longest s':>10} {'total s':>9}")
-    for bench, seconds in found.items():
-        print(f"{bench:<12} {len(seconds):>5} {max(seconds):>10.0f} {sum(seconds):>9.0f}")
+    print(f"{'bench':<24} {'runs':>5} {'cpu s':>9} {'longest cpu s':>14} {'longest wall s':>15}")
+    total = 0.0
+    missing = []
+    for bench, runs in found.items():
+        cpu = [seconds for seconds, _ in runs if seconds is not None]
+        if len(cpu) < len(runs):
+            missing.append(f"{bench} ({len(runs) - len(cpu)} of {len(runs)} runs)")
+        total += sum(cpu)
+        longest = f"{max(cpu):.0f}" if cpu else "-"
+        print(f"{bench:<24} {len(runs):>5} {sum(cpu):>9.0f} {longest:>14} {max(wall for _, wall in runs):>15.0f}")
+    print(f"{'all benches':<24} {sum(len(runs) for runs in found.values()):>5} {total:>9.0f}"
+          f"   ({total / 60:.1f} CPU-minutes)")
+    if missing:
+        # an aborted run never reaches its last line, so its share is unknown rather than zero
+        print("run_times: no processor time printed by " + ", ".join(missing), file=sys.stderr)
+        return 1
     return 0
 
 

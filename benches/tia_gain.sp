@@ -65,7 +65,7 @@ xbias ibias ib_ota ib_bias vdd 0 bias
 vdacref ib_bias ib_dac 0
 fdacref ib_dac 0 vdacref {dacref_low}
 xtia in out out vcm ib_ota p1 p1b p2 p2b t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vdd 0 tia_core
-xdac in vcm ib_dac lo lo lo lo lo d5 hi hi hi hi hi db5 vdd 0 baseline_dac
+xdac in vcm ib_dac ib_dac lo lo lo lo lo d5 hi hi hi hi hi db5 vdd 0 baseline_dac
 xcdac out vcm vrefp vrefn lo hi hi lo lo lo lo lo lo lo lo lo lo tp vdd 0 sar_cdac
 xwout out 0 cparasitic c=30f
 xwin in 0 cparasitic c=10f
@@ -156,5 +156,9 @@ echo code_difference = $worst[3]
 echo out_zero_v = $worst[4]
 echo out_pos4n_v = $worst[5]
 echo out_neg4n_v = $worst[6]
+
+* PROCESSOR TIME
+* The start-up folder that signoff writes (build/signoff/NAME/spice) lies four levels below the project; CI sums these figures
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/cpu_time.py
 .endc
 .end

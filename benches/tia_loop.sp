@@ -63,7 +63,7 @@ vdb5 db5 0 {(1-code5)*vdd}
 * CHANNEL FRONT END, CAP DAC TRACKING AS LOAD
 xbias ibias ib_ota ib_dac vdd 0 bias
 xtia in out fb vcm ib_ota p1 p1b p2 p2b t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vdd 0 tia_core
-xdac in vcm ib_dac lo lo lo lo lo d5 hi hi hi hi hi db5 vdd 0 baseline_dac
+xdac in vcm ib_dac ib_dac lo lo lo lo lo d5 hi hi hi hi hi db5 vdd 0 baseline_dac
 vtrack track 0 {track*vdd}
 * holding: bottom plates on a mid code; the top plate stays on VCM so that the operating point exists
 vb9 b9 0 {(1-track)*vdd}
@@ -159,5 +159,9 @@ foreach tr $codes
 end
 echo phase_margin_deg = $worst
 echo unity_gain_khz = $worst_ugf
+
+* PROCESSOR TIME
+* The start-up folder that signoff writes (build/signoff/NAME/spice) lies four levels below the project; CI sums these figures
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/cpu_time.py
 .endc
 .end

@@ -70,10 +70,14 @@ vdb5 db5 0 {(1-code5)*vdd}
 * CHANNEL FRONT END, CAP DAC TRACKING AS LOAD
 xbias ibias ib_ota ib_dac vdd 0 bias
 xtia in out out vcm ib_ota p1 p1b p2 p2b t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vdd 0 tia_core
-xdac in vcm ib_dac lo d1 d2 d3 d4 d5 hi db1 db2 db3 db4 db5 vdd 0 baseline_dac
+xdac in vcm ib_dac ib_dac lo d1 d2 d3 d4 d5 hi db1 db2 db3 db4 db5 vdd 0 baseline_dac
 xcdac out vcm vrefp vrefn lo hi hi lo lo lo lo lo lo lo lo lo lo tp vdd 0 sar_cdac
 xwout out 0 cparasitic c=30f
 xwin in 0 cparasitic c=10f
+
+* CAPACITANCE PROBE, OFF EXCEPT IN ITS AC RUN
+icxa 0 xtia.g1 dc 0 ac 0
+icxb xtia.g2 0 dc 0 ac 0
 
 * A bare operating point can fail or land on a railed solution at the slow corner; start the summing
 * node and the output at mid-rail and the first stage near its working level.
@@ -121,17 +125,18 @@ foreach ph 1 2
     echo error: the operating point left the virtual ground
   end
 
-  * capacitance that CH1 swaps at one OTA input: the pair gates, the switch sides on that node, the wire
-  let cpair = @n.xtia.xm1a.nsg13_lv_pmos[cgg] + @n.xtia.xm1a.nsg13_lv_pmos[cgsol] + @n.xtia.xm1a.nsg13_lv_pmos[cgdol]
-  let cpair = cpair + @n.xtia.xm1b.nsg13_lv_pmos[cgg] + @n.xtia.xm1b.nsg13_lv_pmos[cgsol] + @n.xtia.xm1b.nsg13_lv_pmos[cgdol]
-  let csw = @n.xtia.xch1n1.nsg13_lv_nmos[cjs] + @n.xtia.xch1n1.nsg13_lv_nmos[cgsol]
-  let csw = csw + @n.xtia.xch1p1.nsg13_lv_pmos[cjs] + @n.xtia.xch1p1.nsg13_lv_pmos[cgsol]
-  let csw = csw + @n.xtia.xch1n4.nsg13_lv_nmos[cjs] + @n.xtia.xch1n4.nsg13_lv_nmos[cgsol]
-  let csw = csw + @n.xtia.xch1p4.nsg13_lv_pmos[cjs] + @n.xtia.xch1p4.nsg13_lv_pmos[cgsol]
-  let cx = cpair + csw + 2e-15
-  let kelvin = @n.xtia.xm1a.nsg13_lv_pmos[tk]
+  * capacitance that CH1 swaps at one OTA input, from the admittance of g1 and g2 driven in antiphase, which
+  * counts every device and wire on the node without naming one. The imaginary part leaves out the switches'
+  * conductance, and 100 MHz stays below the pole of the pair drains behind CH2 at ss.
+  alter itest acmag=0
+  alter icxa acmag=1
+  alter icxb acmag=1
+  ac lin 1 100meg 100meg
+  let cx = 2*imag(1/(v(xtia.g1) - v(xtia.g2)))/(2*pi*100e6)
   set cx{$ph} = $&cx
-  set kelvin = $&kelvin
+  alter itest acmag=1
+  alter icxa acmag=0
+  alter icxb acmag=0
 
   * the integrated plot is the current one after noise
   noise v(out) itest dec 20 10 2k
@@ -150,7 +155,8 @@ let cx = $cx1
 if $cx2 gt cx
   let cx = $cx2
 end
-let ch1 = sqrt(8*1.380649e-23*$kelvin*100e3*cx*(2000 - 10))*1e12
+let kelvin = @rvdd[temp] + 273.15
+let ch1 = sqrt(8*1.380649e-23*kelvin*100e3*cx*(2000 - 10))*1e12
 let cxf = cx*1e15
 echo cx_ff = $&cxf
 echo ch1_term_parms = $&ch1
@@ -169,5 +175,9 @@ end
 noise v(out) itest dec 20 10 2k
 let n30 = inoise_total*1e12
 echo noise_code30_parms = $&n30
+
+* PROCESSOR TIME
+* The start-up folder that signoff writes (build/signoff/NAME/spice) lies four levels below the project; CI sums these figures
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/cpu_time.py
 .endc
 .end

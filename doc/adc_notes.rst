@@ -193,9 +193,10 @@ chosen from runs of the deck at typical, schematic, no mismatch, with only the n
 
 ngspice lowers trtol to 1 whenever XSPICE devices are present. With the analog default of 7, a latch that
 had settled could flip within one time step after a CLK_SAR edge, and the SR latch passed the wrong decision on
-(the code 544 above is one such flip in bit 5). 3 gave the codes of 1 at three quarters of its CPU time, so
-the deck sets ``xtrtol=3``. The print step of 0.5 us rather than 0.1 us saves about 15 % and leaves the step
-limit to the clock edges.
+(the code 544 above is one such flip in bit 5). 3 gave the codes of 1 at three quarters of its CPU time at typical,
+but at ss and 1.32 V it flipped a decision too (2.20 LSB, crossings notes), and at slow it let the Newton failures
+of the design notes through. The deck keeps ngspice's own setting of 1. The print step of 0.5 us rather than
+0.1 us saves about 15 % and leaves the step limit to the clock edges.
 
 Results
 ~~~~~~~
@@ -226,9 +227,11 @@ All runs are on the schematics with estimated wire loads, and use the comparator
      - open
      -
 
-With the reworked comparator (``signoff sim signoff/orgel_pore.toml adc_dc --corner slow``, 20 mismatch samples,
-schematic) 15 samples ran to the end and read -1.20 to +1.20 LSB. Samples 9, 13, 14, 17 and 19 stopped with
-'timestep too small' 35 to 47 ns after a comparator clock edge, so the row is not measured and stays pending.
+With the reworked comparator and ``xtrtol=3`` (``signoff sim signoff/orgel_pore.toml adc_dc --corner slow``, 20
+mismatch samples, schematic) 15 samples ran to the end and read -1.20 to +1.20 LSB, and samples 9, 13, 14, 17 and 19
+stopped with 'timestep too small' 35 to 47 ns after a comparator clock edge. With ``xtrtol=1`` and the same circuit
+all 20 samples run to the end and read 0.20 to 1.20 LSB (scratch copies of the deck, 3 to 4 min of CPU a sample on a
+loaded machine). The same setting reads 0.20 LSB at ss, 0 C and 1.32 V in 198 s (``adc_linearity_cold_high``).
 
 Design problems met
 -------------------
@@ -270,7 +273,7 @@ Design problems met
      - afe's NOR, buffers and clock load in the testbench, every measure checked
    * - A settled latch decision flipped one step after a CLK_SAR edge (code 544 for about 525 at typical)
      - truncation tolerance ``xtrtol=7`` accepted the jump of both latch nodes within one step
-     - ``xtrtol=3``
+     - ``xtrtol=3``, later ngspice's own 1 (3 still flipped at ss and 1.32 V)
    * - Testbench spent 250 of 410 us before its first reading
      - controller waits four frames in manual mode before the zero conversion
      - controller image with SETTLE_FRAMES = 0 and ZERO_CONVERSIONS = 1 for this testbench

@@ -24,7 +24,9 @@ Controller and simulation
   references, IBIAS and the pore bias from zero in 3 us, which is also how the chip powers up, and starts the clocks
   after the ramp.
 - **XSPICE cut the transient tolerance.** ngspice lowers trtol to 1 whenever XSPICE devices are present. The channel
-  and ADC benches set ``xtrtol=7``, which removed a quarter of the time points in a 100 us trial run of the channel.
+  and ADC benches first set ``xtrtol=7``, which removed a quarter of the time points in a 100 us trial run of the
+  channel. That looser tolerance later turned out to cause the Newton failures of the benches (below), and both
+  benches are back at 1.
 - **The start-up calibration failed in the first whole-channel run at typical.** With the first-cut blocks the gain
   step read 119 codes for 16 nA, as expected at trim 0, but the zero readings before and after code 32 were 506 and 499,
   7 codes apart. The repeated step read 499 and 506, and the third try ran into the bench's own +40 nA step, because the
@@ -171,6 +173,59 @@ back each row are named in the review table and in ``signoff/pending``. With the
 stops at 1958 us, 46.5 us later, after an Icarus 'time reversal' at 1601.5 us. adc_dc at slow runs 15 of 20 samples to
 the end.
 
+The benches' stops are not the gate-current overflow
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The comparator-alone deck fires with equal inputs, and there every stop was the gate-channel overflow above. The
+benches do not stop that way. With the gate-channel current off in every device (the same diagnostic model copy),
+adc_dc slow samples 9 and 17 still stopped at exactly their times with the kit's model (152.041 us and 201.047 us),
+and the whole channel at typical still stopped at exactly 1204.5 us. A run with every node saved from time zero
+(the time points do not change) shows the channel's last accepted point at that CLK_SAR rising edge with every node
+settled: the stop is the first step after the edge, where the controller sets a bit, the cap DAC drivers switch and
+the comparator resets at once.
+
+An evaluation print of every PSP instance beyond 2.5 V (the diagnostic build of the kit's PSP source, whose time
+points differ, so sample 9 stopped at 100.04 us there) shows the failing Newton iterate of the SAR bench. The SR
+latch and output inverters reach 400 to 630 V in its first iteration while the StrongARM latch nodes stay inside
+2.5 V. The kit buffer behind the comparator follows, and the iterate spreads back through the input pair into the top
+plate and the cap DAC switches, reaching 1e7 V and more. The SR latch is a second regenerative loop with a few
+femtofarads on its nodes, flipped in one step that is long against its own time constant. With no limiting in the
+PSP source, the Newton step diverges wherever such a loop crosses its switching point.
+
+Attempts of this round, in adc_dc at slow (mismatch samples) unless stated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - comparator-alone deck: 50 kohm and 50 fF (ideal) between each latch node and its isolating inverter, at the
+       comparator clock input and at its output
+     - typical, 1000 decisions in each of 20 seeds: no stop (the committed comparator: 2 of 20 within 200)
+   * - the same with kit devices (rhigh, cap_cmim), slow, 400 decisions
+     - 1 stop of 20, at 7.03 us
+   * - no SR latch: a transmission gate per side follows the isolating inverter during evaluation and holds through
+       the reset
+     - samples 9 and 17, which stop with the SR latch, ran to the end at tolerance 3, but at tolerance 1 codes
+       moved by one in some samples (1.8 and 2.2 LSB in samples 1 and 4 against 0.2 and 1.2), because the hold
+       node shares the last decision back into the latch at the next evaluation
+   * - no SR latch, two inverters between each latch node and its hold gate, tolerance 1
+     - codes equal to the SR-latch comparator's (0.2 and 1.2 LSB in samples 1 and 4), but samples 5 and 9 of the first
+       12 stopped, 41 and 35 ns into a decision, now with the StrongARM latch itself at 42 V in the wild iterates
+   * - the committed comparator, unchanged, with the truncation tolerance at ngspice's own setting of 1
+     - all 20 samples ran to the end, 0.20 to 1.20 LSB
+   * - the isolating resistors and capacitors of the first row with kit devices, tolerance 1
+     - sample 17 stopped at 46.5 us; the others ran, with an error figure one LSB apart from the committed
+       comparator's in 9 of 19
+
+The benches had loosened the analog truncation tolerance that ngspice sets for circuits with XSPICE devices (7 in
+the channel, 3 in adc_dc) to save time points. With ngspice's own setting of 1 the step stays short against the
+comparator's regeneration, and every slow adc_dc sample runs to its end with the comparator as it was. Both benches now
+keep that setting, at about 40% more time points. The hold without an SR latch and the isolating resistors were
+not kept: the first moved codes and the second still stopped once. The comparator-alone deck has no XSPICE device,
+so it runs at the analog tolerance of 7 and still shows the gate-current overflow with equal inputs; no bench runs
+that way.
+
 Other failures of this round
 ----------------------------
 
@@ -179,9 +234,8 @@ Other failures of this round
   gated by NAND(Bk, REFER) and NOR(Bk, RENB).
 - **A settled decision flipped at typical in adc_dc.** At the CLK_SAR rising edge after the bit-5 decision the latch
   went from 1.2/0 V to 0.14/1.01 V within one 0.2 ns step, and the SR latch took the wrong state. The analog truncation
-  tolerance of 7 let that step through. The SAR bench now sets ``xtrtol=3``. The channel bench still sets 7, and its
-  calibration readings (515, 504, 630, 503 at typical) show no such flip, but a wrong decision there would not be
-  caught. Moving it to 3 changes every time point of the channel and is left for the next channel runs.
+  tolerance of 7 let that step through, and 3 let it through at ss and 1.32 V (crossings). Both SAR and channel
+  benches now keep ngspice's own setting of 1.
 - **adc_dc spent 250 of its 410 us before the first reading.** The bench's controller image now has no settling
   frames and a single zero conversion.
 - **A pore event over one code-32 reading loaded a wrong trim.** The gain step compared only its two zero readings.
@@ -209,3 +263,43 @@ Other failures of this round
   The cause is not found.
 - **tia_offset printed a negative Rf.** A fresh operating point at -4 nA failed in slow sample 17 and the deck
   referred the offset through -7.5 Mohm. Rf now comes from a DC sweep with a virtual-ground check.
+
+Operating points and crossings
+------------------------------
+
+- **The first stage's gain is 172 at typical, 410 at slow and 51 at fast, not near 1000.** xm6's 120 um2 NMOS gate on
+  ``x`` leaks 0.96, 0.25 and 3.3 nA with 6.8, 1.7 and 24 nS, most of the load on ``x`` at typical and fast
+  (``tia_op`` and a 1 Hz ``.ac`` of the same circuit). No row fails (the whole OTA has a gain of 1100 at fast), so
+  nothing was changed. Less NMOS gate area on ``x``, or a PMOS second stage with 17 times less gate conductance at
+  fast, would raise it. Errors after CH2 are divided by this gain only.
+- **At fast the cascodes sit 10 mV below their Vdsat and the load's top device 86 mV into triode.** The cascode bias
+  puts e1 and e2 0.14 V below gl, which equals the cascodes' Vdsat, and the load stack keeps only 0.25 V at ff. It is
+  recorded, not changed.
+- **CH1 and the tap gates are 422 kohm at slow, not 263 kohm.** The switch table was made at 1 um and scaled to 0.3 um,
+  and the narrow gate is 1.7 times weaker than that scaling. The gate is still under 0.5 Mohm, and the comments now give
+  the run's figure.
+- **adc_dc read 2.20 LSB at ss, 0 C and 1.32 V.** With the truncation tolerance at 3 a latch decision flipped within one
+  step; at 1 the bench reads 0.20 LSB there. The bench now keeps ngspice's own setting of 1, at about 40% more time, and
+  the crossing is a row of the project's configuration (``adc_linearity_cold_high``).
+
+Layout of the TIA core
+----------------------
+
+- **DRC failed on Cnt.j, Gat.c, Gat.f, Act.c, pSD.i, Cnt.f and CntB.a1 in the first draw.** The gate-extension poly
+  took the PCell stripe's right edge as its bottom and covered the active areas. Each stripe is now read as its
+  x range and bottom.
+- **DRC found contacts, Metal1, Via1 and Via2 off the 5 nm grid.** Centring CH1 and the pair on the axis put device
+  origins off grid. Every device origin is snapped to 10 nm.
+- **DRC M3.d (minimum area) on single-pin tracks.** A net with one pin in a channel got a 0.4 by 0.3 um track. Every
+  track piece is at least 0.6 um long.
+- **LVS refused the schematic with its wire loads.** The estimated ``cparasitic`` loads count as ideal elements. The
+  drawn block has lost them; its extraction carries the wiring instead.
+- **g1 and g2 carried 62 and 65 fF of wiring.** Every trunk ran in one corridor at the far left. Each trunk now lies
+  near the median of its pins: 20.6 and 17.0 fF, and 2160 fF in all instead of 3001.
+- **Metal4 trunks under the MIM bottom plates coupled into IN and xz.** Trunks are kept out from under the plates.
+
+- **The planted compensation fault stopped biting once the TIA ran on its extraction.** The fault shrinks Cc in the
+  netlist, while the rows simulated the unchanged drawing. The fault now rebuilds the layout (``make layout``), which
+  draws every size from the netlist. Its first rebuild left the small Cc unwired, because the plate tabs stood 8 um
+  either side of the plate's middle. They now stand a quarter of the plate's width in on plates under 32 um, which
+  leaves Cf and Cc as they were. The patched drawing matches its netlist, and ``tia_loop`` reads -16.8 degrees there.

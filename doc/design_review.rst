@@ -146,13 +146,14 @@ were rerun in short copies.
      - high
      - The channel stops at 303 us at slow and at 1057.5 us at typical, and every adc_dc sample at slow stops, each on
        "timestep too small" during a comparator decision.
-     - Found: a Newton iterate diverges during the end of a decision, PSP 103.6's gate-channel terms overflow to NaN, and
-       ngspice's OSDI interface restarts every retry from that iterate (design notes). The latch, tail and isolating
-       inverters moved to 0.26 um, which cuts the stops at slow more than tenfold. No circuit change bounds an iterate, so
-       the failure is rarer, not gone.
-     - Not met, pending as ``orgel_pore:spec:main_typical`` and ``main_corners``: ``channel`` stops at 1204.5 us
-       (typical), 359 us (slow) and 1958 us (fast, after a complete calibration), and ``adc_dc`` at slow runs 15 of 20
-       samples to the end (-1.20 to +1.20 LSB)
+     - Found in two parts (design notes). The benches had loosened ngspice's truncation tolerance for XSPICE
+       circuits from 1 to 3 (adc_dc) and 7 (channel), which let a step grow long against the latch's regeneration, and
+       without limiting in the PSP source the Newton iterate then diverged through the SR latch into the whole
+       circuit. Both benches are back at 1. The comparator-alone deck with equal inputs (no XSPICE device, tolerance
+       7) also showed a gate-current overflow of PSP 103.6; latch, tail and isolating inverters at 0.26 um cut it more
+       than tenfold at slow. A hold without an SR latch and isolating resistors were tried and not kept.
+     - ``adc_dc`` at slow: all 20 samples run to the end (0.20 to 1.20 LSB, scratch copies of the deck); ``channel``
+       at the three corners (see the review table's status in ``signoff/pending``)
    * - R1-2
      - medium
      - adc_dc clocks the comparator 50 times a frame without afe's gated clock, and prints -2046 built from placeholders

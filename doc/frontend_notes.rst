@@ -12,8 +12,8 @@ TIA
 
 The OTA is a two-stage Miller amplifier with three choppers.
 
-* CH1 swaps IN and VCM between the two gates of the input pair. Its transmission gates are 0.3/0.13 um, 263 kohm
-  at VCM at the slow corner.
+* CH1 swaps IN and VCM between the two gates of the input pair. Its transmission gates are 0.3/0.13 um, 422 kohm
+  at VCM at the slow corner (``tia_op``, schematic).
 * The input pair is PMOS, two 5/5 um devices a side with the well on the common source. At 50 nA a side it runs
   at gm/ID 32 at the slow corner and leaves 0.18 V for the tail at 1.08 V.
 * CH2 swaps the pair's drains between the diode branch (``gl``) and the output branch (``x``). Both branches sit
@@ -30,7 +30,7 @@ The selector connects IN to tap k, so Rf = 6/7 (7 + k) Mohm, 6.0 to 12.0 Mohm at
 always sits at VCM. The segment length comes from the kit's rhigh model (effective width w - 0.08 um and 80 ohm um
 at each end), as every rhigh of the block does. With eight 0.75 Mohm segments to tap 0 the fast corner needed the
 last code with 5% to spare; now trim 7 reads 8.15 Mohm at fast and trim 0 still 8.39 Mohm at slow. Its
-transmission gates are 0.3/0.13 um: 263 kohm at the slow corner, absorbed by the trim, and little gate leakage
+transmission gates are 0.3/0.13 um: 422 kohm at the slow corner, absorbed by the trim, and little gate leakage
 into IN. Cf is 4 pF from FB to IN.
 
 .. list-table:: Currents at typical (1.2 V)
@@ -70,9 +70,9 @@ IREF falls to 0.38 V and the cascode enters triode, which is why the fast corner
 The gate line now carries about 10700 um2 of gate. With the former 1.5 pF on IREF the loop rang, so IREF carries
 12 pF. A 5% step of the reference current, in a scratch deck of ``bias`` and ``baseline_dac`` at code 32,
 undershoots by 1.1% at slow and 0.6% at typical and settles without overshoot at fast, with a time constant near
-80 us. 4.5 pF gave 32% at slow. The ``dac_loop`` bench will state the phase margin.
+80 us. 4.5 pF gave 32% at slow. The ``dac_loop`` bench states the loop's phase margin (see below).
 
-The code-32 current (nominal 16 nA) from the same scratch deck, with IN held at VCM:
+The code-32 current (nominal 16 nA) from the same scratch deck, with IN held at VCM and exactly 1 uA into IBIAS:
 
 .. list-table:: Code-32 current, schematic, nominal devices
    :header-rows: 1
@@ -85,6 +85,61 @@ The code-32 current (nominal 16 nA) from the same scratch deck, with IN held at 
      - 16.41 nA
 
 The trim rule takes its yardstick from this current, so every 1% here moves the trimmed Rf by 1%.
+
+DAC reference loop
+------------------
+
+The follower, the gate line, the reference stack and its cascode close a second feedback loop around IREF. The
+12 pF on IREF sets its dominant pole, and the gate line behind the follower is the second pole. The follower's
+gates have their own port on ``baseline_dac`` (``FOLLOWER_GATE``), which ``afe.spice`` and every other bench tie to
+IREF.
+
+The ``dac_loop`` bench breaks the loop at that port by a series voltage and a shunt current injection, combined as
+Middlebrook's double injection, as ``tia_loop`` does for the TIA. It holds the TIA at trim 0 in phase 1 with the cap
+DAC tracking, and runs at codes 0 and 63. Every unit's gate is on the line at any code, and the code only moves the
+units' drains between IN and VCM. The bench prints each code's margin and the worse one as ``phase_margin_deg``,
+which must be at least 55 degrees.
+
+.. list-table:: Reference loop, ``dac_loop``, schematic, nominal devices
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - phase margin, code 0 (deg)
+     - 67.3
+     - 61.1
+     - 81.2
+   * - phase margin, code 63 (deg)
+     - 67.3
+     - 61.1
+     - 81.2
+   * - unity-gain frequency (kHz)
+     - 2.53
+     - 3.05
+     - 1.32
+   * - loop gain at 1 mHz (dB)
+     - 48.9
+     - 56.7
+     - 27.2
+   * - code-32 current (nA)
+     - 16.25
+     - 16.35
+     - 16.58
+   * - code-32 current per uA of IBIAS (nA)
+     - 16.12
+     - 16.26
+     - 16.41
+
+* The two codes agree within 0.02 degrees. The slow corner is the worst, 6.1 degrees above the limit.
+* At fast the loop gain is lowest, because the cascode is in triode and IREF's resistance falls, and the margin
+  is largest.
+* In a scratch copy of the slow run, a 0.5 nA step into IREF overshoots by 8% on the gate line, as a loop of
+  two poles with 61 degrees of margin does.
+* The code-32 current is read through a 0 V source in series with the DAC's IN. The bench's 100 Mohm across the
+  IBIAS source adds about 1% to the reference, so the raw current reads 3.6% high at fast. Per uA of IBIAS the
+  bench gives the values of the scratch deck above.
 
 Chopper phases
 --------------
@@ -108,12 +163,15 @@ operating point failed or railed at the slow corner without them.
   at IREF through a bench current-controlled source, so the trim rule can be run with a low code-32 current
   (``signoff sim signoff/orgel_pore.toml tia_gain --corner fast --at dacref_low=0.03``).
 * ``tia_noise``: ``.noise`` with the chopper static in each phase, the pore conductance noiseless, DAC at code 0.
-  It also prints Cx from the operating point's capacitances, the CH1 term sqrt(8 k T fchop Cx B) and the figure
-  at code 30.
+  It also prints Cx, the CH1 term sqrt(8 k T fchop Cx B) and the figure at code 30. Cx comes from the admittance
+  between g1 and g2, driven in antiphase at 100 MHz by two probes that are off in every other run, so it needs no
+  device name and runs on the extraction, whose devices are renumbered. At 1 GHz the slow corner read 7% low,
+  because CH2's 40 kohm cuts the pair's drains off above a few hundred MHz.
 * ``tia_loop``: loop broken between OUT and FB by a series voltage and a shunt current injection, combined as
   Middlebrook's double injection. The four cases (two phases, cap DAC tracking and holding) run at the trimmed
   code and at trim 0, which calibration uses. In the holding case the top plate stays on VCM so that the
   operating point exists.
+* ``dac_loop``: the reference loop of the DAC, see above.
 * ``tia_offset``: 240 us of transient with the 100 kHz clock through a kit buffer; TIA_OUT - VCM averaged over
   10 whole periods after 140 us. Rf for the referral comes from a DC sweep of the test current from +4 nA to
   -4 nA: a fresh operating point at -4 nA failed in one slow-corner mismatch sample, and the deck printed a
@@ -146,7 +204,7 @@ operating point) gives 5.31 uVrms over 10 Hz to 2 kHz, as sqrt(4 k T R B) does, 
      - 3.15
      - 3.21
      - 3.38
-   * - Cx (fF) and CH1 term (pArms)
+   * - Cx (fF) and CH1 term (pArms), from the operating point's capacitances
      - 169, 1.06
      - 170, 1.01
      - 168, 1.13
@@ -174,6 +232,49 @@ operating point) gives 5.31 uVrms over 10 Hz to 2 kHz, as sqrt(4 k T R B) does, 
      - 9.6, 34.6
      - 22.8, 36.7
      - -119.7, 122.7
+
+.. list-table:: Results, TIA core extracted (capacitance only), nominal unless stated
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - transimpedance (MOhm) and trim code
+     - 7.741 (2)
+     - 8.385 (0)
+     - 7.568 (6)
+   * - noise, 10 Hz to 2 kHz (pArms)
+     - 3.15
+     - 3.22
+     - 3.38
+   * - Cx (fF) and CH1 term (pArms)
+     - 184, 1.10
+     - 183, 1.05
+     - 185, 1.18
+   * - noise at code 30 (pArms)
+     - 6.72
+     - 7.07
+     - 6.46
+   * - phase margin, worst case (deg), and its unity-gain frequency (kHz)
+     - 80.3, 19.3
+     - 98.2, 24.2
+     - 57.9, 16.9
+   * - offset with chopping (uV)
+     - 89.2
+     -
+     -
+   * - offset, 20 mismatch samples (uV), mean and sigma
+     - 0.13 to 199.42, 102.5 and 51.1
+     -
+     -
+
+The schematic figures above were run with the estimated wire loads, which the drawn core has since lost; without
+them the nominal offset reads 0.70 uV at typical. The extraction takes 3.2 to 3.8 degrees of phase margin at every
+corner, and fast keeps 2.9 degrees over the limit; the cause was not located. The offset row holds on the
+extraction by 0.6 uV only. Its fixed part of +89 uV comes from the layout, as the layout notes show: the chopper
+phases P1B and P2B couple unequally into g1 and g2 (0.071 fF from P1B to g1 against 0.018 fF to g2), and 1.2 V
+edges through about 0.05 fF twice a 100 kHz period are some 12 pA, 90 uV across 7.7 Mohm.
 
 The worst phase-margin case is trim 0 with the cap DAC tracking at every corner. At fast with ``dacref_low=0.03``
 the code difference falls to 84 and trim 6 still meets the rule (7.57 Mohm). With ``dacref_low=0.05``, a code-32
@@ -261,4 +362,133 @@ Open items
 * At fast the follower no longer lifts IREF above VCM and the code-32 current reads 2.6% high, close to the 3%
   allowance.
 * The phase margin exceeds 90 degrees at the slow corner, where the rhigh zero falls below the crossover.
-* The ``dac_loop`` bench, which states the reference loop's phase margin, is not built.
+
+Operating points
+----------------
+
+The ``tia_op`` testbench prints the operating point of every MOS of ``tia_core`` so that the size comments in
+the netlist can be checked against a run. It is the ``tia_offset`` testbench without the offset measurement:
+the trim is chosen by the controller's rule with the chopper static, the pore's bias current is sunk from IN so
+that TIA_OUT sits at VCM, and the chopper then runs for 100 us. Each device is read in the middle of the last
+P1 half period (93 us) and of the last P2 half period (98 us), and the phase with the larger gds is kept, so a
+switch is read while it is on. The figures come from the instance quantities of the kit's PSP 103.6 (OSDI):
+``ids``, ``gm``, ``gds`` and ``vsat``, which PSP defines as Vds - Vdsat (``vdss`` is Vdsat).
+
+The testbench names the devices, so it runs on the schematic
+(``signoff sim signoff/orgel_pore.toml tia_op --corner typical,slow,fast --schematic``, about 50 s a corner).
+Its device list must follow the netlist. A missing device stops the figures, and a new one is not printed
+until it is added to the list.
+
+.. list-table:: tia_op figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``DEVICE_id_na``
+     - drain current, magnitude
+   * - ``DEVICE_gm_id``
+     - gm/ID, printed only above 1 nA
+   * - ``DEVICE_vds_vdsat_mv``
+     - Vds - Vdsat
+   * - ``DEVICE_rds_kohm``
+     - 1/gds, the on-resistance of a switch
+   * - ``NODE_p1_v``, ``NODE_p2_v``
+     - levels of the inner nodes in each phase
+
+PSP's Vdsat in weak inversion is 4 to 5 kT/q (110 to 150 mV here), so a weak-inversion device within about
+10 mV of it, on either side, sits at the knee rather than in triode. A series stack (the loads, the cascode
+bias replica, ``xm6`` and ``xm9``) is one long device: its top device is the one to read for headroom, and the
+lower devices are in triode by design.
+
+.. list-table:: Operating points, ``tia_op``, schematic, nominal devices
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - trim code
+     - 2
+     - 0
+     - 6
+   * - input pair, ID a side (nA) and gm/ID
+     - 50.6, 29.0
+     - 50.0, 31.7
+     - 51.3, 25.5
+   * - gm1 (uS) and gm1/(2 pi Cc) (kHz)
+     - 1.47, 65.7
+     - 1.58, 70.7
+     - 1.31, 58.5
+   * - tail ``xm5a``, Vds (V) and Vds - Vdsat (mV)
+     - 0.304, 197
+     - 0.176, 78
+     - 0.450, 329
+   * - CH1 and selected tap gate, on-resistance (kohm)
+     - 27.4
+     - 422
+     - 8.4
+   * - pair drains ``d1``, ``d2`` (V)
+     - 0.461, 0.463
+     - 0.538, 0.540
+     - 0.389, 0.388
+   * - CH2 on-resistance (kohm)
+     - 1.35 to 1.37
+     - 39.6 to 42.1
+     - 0.57
+   * - ``gl`` - ``e1`` (V)
+     - 0.136
+     - 0.143
+     - 0.137
+   * - cascodes ``xmc3``, ``xmc4``, Vds - Vdsat (mV)
+     - 4.8, 7.0
+     - 21.2, 23.2
+     - -10.0, -10.8
+   * - load top device ``xm3a``, ``xm4a``, Vds - Vdsat (mV)
+     - 18
+     - 105
+     - -86
+   * - ``x`` - ``gl`` (mV)
+     - 2.3
+     - 2.0
+     - -0.8
+   * - second stage ``xm6``, ``xm7`` and balance ``xm9`` (nA)
+     - 1019, 1019, 965
+     - 1011, 1011, 958
+     - 1028, 1028, 993
+   * - cascode bias ``xmpb`` (nA)
+     - 40.7
+     - 40.2
+     - 41.2
+
+Scratch decks with the same kit models and corners add the figures that ``tia_op`` cannot give:
+
+* The first-stage gain A1 = v(x)/(v(g1) - v(g2)), from a 1 Hz ``.ac`` of the ``tia_op`` circuit with the chopper
+  static, is 172 at typical, 410 at slow and 51 at fast. The whole OTA reads 5640, 17400 and 1100.
+* The gate current of the ``xm6`` stack at its operating point is 0.96 nA at typical, 0.25 nA at slow and
+  3.3 nA at fast, and its slope is 6.8 nS, 1.7 nS and 24 nS (147, 597 and 41 Mohm). This conductance sits on
+  ``x``. A1/gm1 is 117, 259 and 39 Mohm, so at typical and fast the gate leakage is most of the load on ``x``.
+  A PMOS stack of the same size leaks 0.17 nA with 1.4 nS at fast, 17 times less.
+* A stack of four 0.15/10 um NMOS alone, drain at 0.3 V, has gm/ID 6.7 (typical), 7.2 (slow) and 5.9 (fast) at
+  50 nA, the load's current.
+* A 0.3/0.13 um transmission gate alone at 0.54 V reads 419 kohm at slow, and a 1 um one 76 kohm, so the narrow
+  gate is 1.7 times weaker than scaling by width gives.
+
+Four sizing figures that were written from the tables do not hold in the run:
+
+* CH1 and the tap selector are 422 kohm a gate at VCM at the slow corner, against 263 kohm from the switch
+  table taken at 1 um width and scaled to 0.3 um. The gate is still below 0.5 Mohm.
+* CH2 is 40 to 42 kohm at the slow corner, because the pair drains sit at 0.54 V there, against 17 kohm at
+  0.49 V. The drop is still 2 mV at 50 nA.
+* A1 is 51 to 410, against an aim near 1000. The cascodes do not limit it: the gate leakage of the second
+  stage does, most at fast.
+* ``e1`` and ``e2`` sit 0.14 V below ``gl`` at every corner, against about 0.1 V. That leaves the cascodes
+  at their Vdsat (5 to 23 mV above it at typical and slow, 10 mV below at fast).
+
+The other sizing figures hold: the pair's gm/ID of 31 at slow, the tail's 0.18 V with 0.1 V of it used, gm1 of
+1.45 uS for 65 kHz, the load's gm/ID near 7, ``x`` within 2.3 mV of ``gl``, the 1 uA of the second stage from
+ten diode copies, the 40 nA of the cascode bias and the 1 nA of gate leakage that ``xm9`` balances. The
+8 pA of tap leakage at fast is not checked here, because the unselected taps sit at VCM when TIA_OUT does.
+
+At fast the top device of each load stack is 86 mV into triode, with 0.25 V across the four devices, and the
+cascodes sit 10 mV below their Vdsat. The first stage keeps its balance (``x`` within 0.8 mV of ``gl``), but
+neither the load nor the cascode has headroom left at that corner.

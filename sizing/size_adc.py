@@ -222,13 +222,17 @@ def size_all():
     integrating = unit_cap(cap_side)
     device("XCP, XCN", cap_side, cap_side,
            f"cap_cmim integrating load, {integrating * 1e15:.0f} fF for {COMPARATOR_NOISE_TARGET * 1e3} mVrms at fast")
-    device("XMT", round(2.0 * input_width / 5.0, 2), 0.13,
+    # Latch, tail and isolating inverters at 0.26 um: with minimum lengths ngspice's Newton step diverged more
+    # often at the end of a decision (design notes)
+    device("XMT", round(2.0 * input_width / 5.0, 2), 0.26,
            "tail, keeps the pair's current density, so gm/ID near 30 at the start and 5 to 30 ns of integration")
-    device("XM3, XM4", 2.0, 0.13, "NMOS latch, decision within 100 ns at slow")
-    device("XM5, XM6", 2.0, 0.13, "PMOS latch, matched to the NMOS latch")
+    device("XM3, XM4", 2.0, 0.26, "NMOS latch, decision within 100 ns at slow")
+    device("XM5, XM6", 2.0, 0.26, "PMOS latch, matched to the NMOS latch")
     device("XR1 to XR4", 1.0, 0.13, f"reset of {integrating * 1e15:.0f} fF within a few ns")
     device("XCK2N, XCK2P", "2/4", 0.13, "clock to tail and resets, held stiff while the latch swings under it")
-    device("logic (XCK1, SR latch, outputs)", "0.5/1", 0.13, "smallest inverter of the delay table")
+    device("XI1, XI2", "0.5/1", 0.26, "first isolating inverters, smallest, at the latch's length")
+    device("XCK1, XI3, XI4, XO1, XO2", "0.5/1", 0.13, "smallest inverter of the delay table")
+    device("XHN, XHP, XDN, XDP", "0.5/0.5", 0.13, "hold gates into one inverter gate and 2 fF, well under a ns")
     return rows, figures
 
 

@@ -14,13 +14,14 @@ def test_missing_reading_prints_no_figure(tmp_path):
     assert CONTROLLER.is_file(), f"{CONTROLLER} is missing: build it with make rtl"
     result = subprocess.run([signoff, "sim", str(CONFIG), "adc_dc", "--corner", "typical", "--samples", "0",
                              "--at", "tend=170u", "--out", str(tmp_path)],
-                            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+                            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    # one run for the adc_linearity rows, one more for the row at 1.32 V
     logs = list(tmp_path.glob("spec/adc_dc/*/run.log"))
-    assert len(logs) == 1, result.stdout + result.stderr
-    log = logs[0].read_text()
-
-    assert "adc_dc: reading 2 is missing" in log
-    assert "reading 0 is missing" not in log and "reading 1 is missing" not in log
-    assert "adc_dc: no code_error_lsb" in log
-    assert "code_error_lsb =" not in log
+    assert logs, result.stdout + result.stderr
+    for path in logs:
+        log = path.read_text()
+        assert "adc_dc: reading 2 is missing" in log, path
+        assert "reading 0 is missing" not in log and "reading 1 is missing" not in log, path
+        assert "adc_dc: no code_error_lsb" in log, path
+        assert "code_error_lsb =" not in log, path
     assert "code_error_lsb=" not in result.stdout

@@ -29,28 +29,38 @@ delay tables that `sizing/tables.py` generates with ngspice.
 
 ## Results
 
-Figures from `signoff sim signoff/orgel_pore.toml BENCH` on the schematic netlists with estimated wire loads, with the
-current blocks. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. The margin
-is the distance of the worst corner to the nearer limit.
+Figures from `signoff sim signoff/orgel_pore.toml BENCH`. The TIA core is drawn (`layout/tia_core.py`), and every row
+that uses it runs on its extraction (capacitance only). The other blocks are schematics with estimated wire loads, and
+the model is not built. The margin is the distance of the worst corner to the nearer limit.
 
 | row | limit | typical | slow | fast | margin | run |
 |---|---|---|---|---|---|---|
-| transimpedance (MOhm) | 5.5 to 9.5 | 7.74 (trim 2) | 8.39 (trim 0) | 7.57 (trim 6) | 1.11 | `tia_gain`, schematic |
-| the same, DAC reference 3% low (MOhm) | 5.5 to 9.5 | | | 7.57 (trim 6) | 1.93 | `tia_gain --at dacref_low=0.03`, schematic |
-| input noise, 10 Hz to 2 kHz (pArms) | at most 4 | 3.15 | 3.21 | 3.38 | 0.62 | `tia_noise`, schematic, .noise estimate of the unchopped circuit |
-| CH1 switching term (pArms), beside the noise | recorded | 1.06 | 1.01 | 1.13 | | `tia_noise`, schematic, from the operating point's Cx |
-| noise at DAC code 30 (pArms) | recorded, aim 5 | 6.72 | 7.07 | 6.46 | | `tia_noise`, schematic |
-| phase margin (deg), worst of 8 cases | at least 55 | 83.6 | 102.0 | 61.1 | 6.1 | `tia_loop`, schematic |
-| offset (uV), 20 mismatch samples | within +-200 | -43 to 83 | | | 117 | `tia_offset`, schematic, typical corner |
-| ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | not measured | | | `adc_dc`: 15 of 20 slow samples read -1.20 to +1.20, 5 stop |
-| residual baseline (nA) | within +-0.5 | not measured | | | | `channel`: the transient stops at 1204.5 us |
-| gain from codes (MOhm) | 5.5 to 9.5 | not measured | not measured | not measured | | `channel`: stops at 1204.5 us (typical), 359 us (slow), and 1958 us (fast, after CAL_DONE at 1911.5 us with trim 6) |
-| power (uW) | at most 120 | not measured | | | | `channel`; neither share is measured yet |
+| transimpedance (MOhm) | 5.5 to 9.5 | 7.74 (trim 2) | 8.39 (trim 0) | 7.57 (trim 6) | 1.11 | `tia_gain`, extracted TIA |
+| the same, DAC reference 3% low (MOhm) | 5.5 to 9.5 | | | 7.57 (trim 6) | 1.93 | `tia_gain --at dacref_low=0.03`, extracted TIA |
+| input noise, 10 Hz to 2 kHz (pArms) | at most 4 | 3.15 | 3.22 | 3.38 | 0.62 | `tia_noise`, extracted TIA, .noise estimate of the unchopped circuit |
+| CH1 switching term (pArms), beside the noise | recorded | 1.10 | 1.05 | 1.18 | | `tia_noise`, extracted TIA, from the measured Cx |
+| noise at DAC code 30 (pArms) | recorded, aim 5 | 6.72 | 7.07 | 6.46 | | `tia_noise`, extracted TIA |
+| phase margin (deg), worst of 8 cases | at least 55 | 80.3 | 98.2 | 57.9 | 2.9 | `tia_loop`, extracted TIA |
+| DAC reference loop phase margin (deg), worse of codes 0 and 63 | at least 55 | 67.3 | 61.1 | 81.2 | 6.1 | `dac_loop`, schematic DAC |
+| offset (uV), 20 mismatch samples | within +-200 | 0.13 to 199.42 | | | 0.6 | `tia_offset`, extracted TIA, typical corner |
+| ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | 0.20 to 1.20 | | 0.8 | `adc_dc`, schematic |
+| the same at ss, 0 C and 1.32 V (LSB) | within +-2 | | 0.20 (no mismatch) | | 1.8 | `adc_dc --at vdd=1.32`, schematic |
+| residual baseline (nA) | within +-0.5 | in the sign-off table | | | | `channel`, extracted TIA |
+| gain from codes (MOhm) | 5.5 to 9.5 | in the sign-off table | | | | `channel`, extracted TIA |
+| power (uW) | at most 120 | analog share only | | | | `channel`; the controller's share is not measured yet |
+The offset row holds by 0.6 uV on the extraction: the layout adds about +89 uV, because the chopper phases couple
+unequally into the OTA's inputs (`doc/layout_notes.rst`), and this is the next change to the drawing. The schematic
+figures before the drawing, the slow and fast offset samples (run outside CI) and the operating points of every TIA
+device (`make op-points`) are in `doc/frontend_notes.rst`. The crossings of the specification's ranges (ss cold at
+1.32 V, ff hot at 1.08 V, passives against transistors) are in `doc/crossings.rst` (`make crossings`). Every unmet or
+unbuilt row is listed with its reason in `signoff/pending`.
 
-Every unmet or unbuilt row is listed with its reason in `signoff/pending`. The whole-channel and SAR transients still stop
-with "timestep too small" in some comparator decisions. `doc/design_notes.rst` gives the cause (a divergent Newton iterate
-that the kit's PSP 103.6 gate-current terms turn into NaN, from which ngspice cannot step back) and what was tried. The
-slow and fast offset samples, run outside CI, are in `doc/frontend_notes.rst`.
+The drawn TIA core passes its own configuration, `signoff/tia_core.toml`: DRC in the kit's KLayout deck, LVS (89
+devices), and the transimpedance row on the extraction, with a planted layout fault caught by LVS. `make layout`
+draws it into `build/gds/tia_core.gds` and checks it with `layout/rule_check.py`, which measures the latch-up tie
+distance and the wide-line spacing rules.
+
+![TIA core layout](doc/tia_core_layout.png)
 
 ## Set-up
 
@@ -67,7 +77,8 @@ make test         # installs the Python requirements, builds, and runs the tests
 
 `make bench NAME=tia_loop CORNER=slow` runs one bench at one corner, `make offset-corners` runs the offset samples at
 slow and fast outside CI, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it needs, builds, runs the tests and
-the sign-off, prints `signoff/pending` and each bench's run time.
+the sign-off, prints `signoff/pending` and the processor time of every bench run with their sum (the budget is
+200 CPU-minutes in all and 60 minutes a run).
 
 ## Ports
 
@@ -140,5 +151,6 @@ Cycle k is k us after that edge.
 | `rtl/` | the controller and its d_cosim wrapper |
 | `sizing/` | table generator and the sizing scripts of the blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the TIA core's layout script and the project's own rule check |
 | `tests/` | pytest tests, the controller's testbench, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, front-end, ADC, layout and crossings notes |
