@@ -202,6 +202,9 @@ Open points
 * The common centroid of the pair is one-dimensional.
 * The chopper phases P1B and P2B pass g1 and g2 unequally (0.071 fF from P1B to g1 against 0.018 fF to g2, and 0.051
   fF from P2B to g2 against 0.028 fF to g1). Their edges inject some 12 pA, which gives the extracted core a fixed
-  offset of about +89 uV at typical (0.7 uV on the schematic). With those eight couplings removed from the extracted
-  netlist it reads 21.7 uV, and with all wiring removed -16.0 uV. Routing P1B and P2B symmetrically about g1 and g2,
-  or shielding the g1 and g2 tracks, is the next change; the offset row holds today by 0.6 uV.
+  offset of about +89 uV at typical (0.7 uV on the schematic), and the offset row holds by 0.6 uV. A change to the
+  drawing has been tried on a copy of the project, not yet in this one: no Metal4 trunk within 2 um of the P1B and P2B
+  tracks of the PMOS switch channel, and a VDD guard track under them. It leaves 2 aF of difference a clock, reads
+  21.6 uV nominal and -39.1 to 125.2 uV in the 20 typical samples (mean 45.7 uV), keeps DRC and LVS clean, the
+  block's size and the fast phase margin (57.8 degrees), and catches the planted fault. Mirror-symmetric trunks alone
+  left 8 to 9 aF a clock, because the nets around the tracks are not symmetric.
