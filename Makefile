@@ -2,9 +2,9 @@
 PYTHON ?= python3
 CONFIG := signoff/orgel_pore.toml
 
-.PHONY: all benches layout layout-png tables test signoff channel bench offset-corners crossings op-points clean
+.PHONY: all benches layout extracted layout-png tables test signoff channel bench offset-corners crossings op-points clean
 
-all: rtl benches layout
+all: rtl benches layout extracted
 
 include rtl/rtl.mk
 
@@ -21,7 +21,11 @@ $(CHANNEL_VVP): $(RTL_SOURCES) benches/channel_cosim.sv
 # The kit's PCells need KLayout's Python ($$PYTHON_EXE); the drawn GDS must pass the project's own rule check.
 TIA_GDS := build/gds/tia_core.gds
 
+TIA_MERGED := build/extracted/tia_core.merged.spice
+
 layout: $(TIA_GDS)
+
+extracted: $(TIA_MERGED)
 
 # the layout script and its check import gdstk
 REQUIREMENTS := build/requirements.stamp
@@ -34,6 +38,12 @@ $(REQUIREMENTS): requirements.txt
 $(TIA_GDS): layout/tia_core.py layout/rule_check.py analog/tia_core.spice $(REQUIREMENTS)
 	$(PYTHON) layout/tia_core.py $@
 	$(PYTHON) layout/rule_check.py $@ || { rm -f $@; exit 1; }
+
+# The channel's rows simulate Magic's extraction with each transistor's parallel fingers as one instance (m);
+# signoff extracts, and matches the merged netlist against the schematic again when it signs off.
+$(TIA_MERGED): $(TIA_GDS) layout/merge_fingers.py signoff/tia_core.toml
+	signoff extract signoff/tia_core.toml tia_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/tia_core.spice $@
 
 layout-png: $(TIA_GDS)
 	$(PYTHON) layout/tia_core.py --png $(TIA_GDS) doc/tia_core_layout.png

@@ -38,6 +38,7 @@ WIRE = 0.3           # Metal3 track and Metal4 trunk width
 DEVICE_GAP = 1.0
 RESISTOR_PITCH = 1.4
 SPLIT_LENGTH = 300.0  # longer resistors are drawn as two equal segments in series
+CLOCK_CLEARANCE = 2.0  # Metal4 trunks to the P1B and P2B tracks of the PMOS switches
 
 # Gate contacts sit below every transistor, 0.24 um under the source and drain metal.
 GATE_CONT = (-0.46, -0.30)
@@ -160,6 +161,7 @@ class Channel:
 
     def __init__(self, name):
         self.name, self.pins, self.tracks, self.spans, self.y = name, [], {}, {}, None
+        self.guard = None  # (net, x0, x1) on the first track
 
     def height(self):
         return TRACK * (max(self.tracks.values(), default=-1) + 2)
@@ -210,11 +212,18 @@ def pack_tracks(channel, trunks):
     spans = defaultdict(list)
     for pin in channel.pins:
         spans[pin.net].append(pin.x)
+    if channel.guard:
+        guard, x0, x1 = channel.guard
+        spans[guard] += [x0, x1]
     for net, xs in spans.items():
         if net in trunks:
             xs.append(trunks[net])
     order = sorted(spans, key=lambda net: min(spans[net]))
     ends = []
+    if channel.guard:
+        order.remove(guard)
+        channel.tracks[guard] = 0
+        ends.append(max(spans[guard]))
     for net in order:
         start, stop = min(spans[net]), max(spans[net])
         for index, end in enumerate(ends):
@@ -377,7 +386,7 @@ def main(out):
     switches = row("switch_n", "n", [taps_n[:4], ch2, ch1_n, ch3, taps_n[4:]], "VSS")
     axis = sum(switches.spans[2]) / 2
     start = axis - group_width(devices, mos_of, ch1_p) / 2 - group_width(devices, mos_of, taps_p[:4]) - DEVICE_GAP
-    row("switch_p", "p", [taps_p[:4], ch1_p, taps_p[4:]], "VDD", start)
+    clocked = row("switch_p", "p", [taps_p[:4], ch1_p, taps_p[4:]], "VDD", start)
     pair = [("xdummy_left", False), ("xm1a", False), ("xm2a", False), ("xm2b", True), ("xm1b", True),
             ("xdummy_right", False)]
     row("pair", "p", [pair], pair_well, axis - group_width(devices, mos_of, pair) / 2)
@@ -442,7 +451,14 @@ def main(out):
     level = {channel.name: index for index, channel in enumerate(order)}
     # Trunks keep out from under the capacitors' plates, which lie between their channel and the array's top one.
     plates = [(x0 - 0.6, x1 + 0.6, len(order) - 2.5) for x0, x1 in capacitors.plates]
-    trunks = place_trunks(everything, level, plates)
+
+    # CLOCK GUARD
+    # P1B and P2B pass under CH1's own chopped nodes, and any unequal coupling into g1 and g2 is an input offset.
+    # Trunks keep clear of their tracks, and a VDD track below them takes the place of the wiring underneath.
+    clocks = [pin.x for pin in clocked.pins if pin.net in ("P1B", "P2B") and pin.channel is clocked.below]
+    x0, x1 = min(clocks) - CLOCK_CLEARANCE, max(clocks) + CLOCK_CLEARANCE
+    clocked.below.guard = ("VDD", x0, x1)
+    trunks = place_trunks(everything, level, plates + [(x0, x1, level[clocked.below.name])])
     for block in everything:
         for channel in (block.below, block.above):
             channel.pins = [pin for pin in block.pins if pin.channel is channel]
