@@ -303,3 +303,55 @@ Layout of the TIA core
   draws every size from the netlist. Its first rebuild left the small Cc unwired, because the plate tabs stood 8 um
   either side of the plate's middle. They now stand a quarter of the plate's width in on plates under 32 um, which
   leaves Cf and Cc as they were. The patched drawing matches its netlist, and ``tia_loop`` reads -16.8 degrees there.
+
+Processor time
+--------------
+
+CI prints the processor time of every bench run (``benches/cpu_time.py`` inside each deck). The budget is 200
+CPU-minutes in all and 60 minutes a run. The whole channel is the long run, and we measured where its time goes in
+copies of its typical deck cut to 150 us, with ``rusage all`` and every time point written out.
+
+* Device evaluation is 85% of the time. Magic extracts every finger of the drawn core as its own transistor, so the
+  core has 271 PSP instances where its schematic has 72, and the channel 701 in all.
+* The channel takes about 100 accepted time points a microsecond while it only tracks, with 21% of the steps
+  rejected and 3.2 iterations a point. Sixty percent of the points lie within 10 ns after a CLK_SAR rising edge.
+  After each edge the step restarts near 6 ps and doubles some fifteen times before it reaches 200 ns.
+
+What each change bought:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - measured on
+     - result
+   * - adc_dc's controller image without settling frames and with one zero conversion
+     - adc_dc at slow
+     - 13 CPU-minutes a sample before, 3 to 4 after (with the truncation tolerance back at 1); kept
+   * - four devices a DAC unit and a fingered reference (340 PSP devices in the DAC before, 48 now)
+     - tia_offset
+     - 12 minutes a run before, under 3 after; kept
+   * - the channel's pore steps 92 CLK_SAR cycles after CAL_DONE, and the run ends after the -40 nA step
+     - channel
+     - the run no longer waits for a fixed 3.2 ms; kept
+   * - parallel fingers of the extraction merged into one instance with the kit's multiplier
+       (``layout/merge_fingers.py``; 271 transistors as 81 instances)
+     - tia_gain at typical; the channel's first 150 us
+     - 56.8 to 26.6 CPU-s with the same 7.7406 Mohm; 457 to 319 CPU-s with the same 15,000 points and 59,500
+       iterations (load time 391 to 271 s); kept
+   * - a maximum step of 1 us instead of 0.2 us
+     - the channel's first 60 us
+     - 6,093 points against 6,111 and 128 against 131 CPU-s; not kept
+   * - clocks as smooth tanh edges of about 1 ns, with no breakpoints
+     - the channel's first 60 us
+     - 6,582 points, 2,462 rejected and 35,174 iterations, 178 CPU-s against 131; not kept
+
+The merged fingers are exact for every nominal run, because equal devices on the same four nets carry equal currents
+and charges. In a mismatch sample a merged instance draws one deviation of each kind. The kit scales its threshold
+and mobility terms by 1/sqrt(m), as the fingers' average would, but not its width and length terms (4 nm and 2 nm),
+so the merged netlist overstates the width mismatch of narrow fingers by up to sqrt(m). That matters for xm6 and
+xm9, whose fingers are 0.15 um wide in groups of 17 to 20. The 20 typical offset samples of CI's run read -124.2
+to 167.9 uV (mean 8.6 uV, sigma 73.8 uV) on the merged netlist, where a copy on Magic's netlist read -39.1 to
+125.2 uV (mean 45.7 uV, sigma 51.1 uV). The row holds on both, and the merged netlist is the harder of the two.
+The 150 us copies ran beside other jobs, so their seconds compare only roughly; the point and iteration
+counts are exact.

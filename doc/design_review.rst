@@ -181,9 +181,11 @@ were rerun in short copies.
      - medium
      - All 20 typical offset samples are positive (mean 61 uV, worst 177 uV).
      - The gate-leakage balance xm9 has 19 fingers. Charge injection, phase skew, dead time and CH2/CH3 were tried and
-       were not the cause.
-     - ``tia_offset`` at typical, 20 samples: -43 to 83 uV, mean 9.6 uV. Slow: -44 to 115 uV, mean 23 uV. Fast: -346 to
-       108 uV, six samples outside +-200 uV (``make offset-corners``, recorded in the front-end notes)
+       were not the cause. In the drawn core a VDD guard track and cleared trunks keep P1B and P2B from coupling
+       unequally into g1 and g2.
+     - ``tia_offset`` at typical, 20 samples on the schematic: -43 to 83 uV, mean 9.6 uV. Slow: -44 to 115 uV, mean
+       23 uV. Fast: -346 to 108 uV, six samples outside +-200 uV (``make offset-corners``, recorded in the front-end
+       notes). On the extracted core with its clock guard (CI): -124.2 to 167.9 uV, mean 8.6 uV
    * - R1-6
      - medium
      - The noise at DAC code 30 reads 8.5 to 9.1 pArms where shot noise of 15 nA gives 3.1.
@@ -207,7 +209,8 @@ were rerun in short copies.
      - medium
      - The DAC's reference loop oscillated before its fix, and no row shows its stability.
      - IREF carries 12 pF since the larger units (1.1% undershoot on a 5% step at slow in a scratch run).
-     - Not built: the ``dac_loop`` bench is pending as ``orgel_pore:spec:dac_stability``
+     - ``dac_loop`` at codes 0 and 63 and every corner (row ``dac_stability``): 67.3, 61.1 and 81.2 degrees at
+       typical, slow and fast
 
 Residual budget of the baseline search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -233,7 +233,7 @@ operating point) gives 5.31 uVrms over 10 Hz to 2 kHz, as sqrt(4 k T R B) does, 
      - 22.8, 36.7
      - -119.7, 122.7
 
-.. list-table:: Results, TIA core extracted (capacitance only), nominal unless stated
+.. list-table:: Results, TIA core extracted (capacitance only, parallel fingers merged), nominal unless stated; CI's run
    :header-rows: 1
 
    * - figure
@@ -249,32 +249,33 @@ operating point) gives 5.31 uVrms over 10 Hz to 2 kHz, as sqrt(4 k T R B) does, 
      - 3.22
      - 3.38
    * - Cx (fF) and CH1 term (pArms)
-     - 184, 1.10
-     - 183, 1.05
-     - 185, 1.18
+     - 187, 1.11
+     - 186, 1.06
+     - 188, 1.19
    * - noise at code 30 (pArms)
      - 6.72
      - 7.07
      - 6.46
    * - phase margin, worst case (deg), and its unity-gain frequency (kHz)
      - 80.3, 19.3
-     - 98.2, 24.2
-     - 57.9, 16.9
-   * - offset with chopping (uV)
-     - 89.2
-     -
-     -
+     - 98.1, 24.2
+     - 57.8, 16.8
    * - offset, 20 mismatch samples (uV), mean and sigma
-     - 0.13 to 199.42, 102.5 and 51.1
+     - -124.2 to 167.9, 8.6 and 73.8
      -
      -
 
 The schematic figures above were run with the estimated wire loads, which the drawn core has since lost; without
-them the nominal offset reads 0.70 uV at typical. The extraction takes 3.2 to 3.8 degrees of phase margin at every
-corner, and fast keeps 2.9 degrees over the limit; the cause was not located. The offset row holds on the
-extraction by 0.6 uV only. Its fixed part of +89 uV comes from the layout, as the layout notes show: the chopper
-phases P1B and P2B couple unequally into g1 and g2 (0.071 fF from P1B to g1 against 0.018 fF to g2), and 1.2 V
-edges through about 0.05 fF twice a 100 kHz period are some 12 pA, 90 uV across 7.7 Mohm.
+them the nominal offset reads 0.70 uV at typical. The extraction takes 3.3 to 3.9 degrees of phase margin at every
+corner, and fast keeps 2.8 degrees over the limit; the cause was not located.
+
+The first drawing added a fixed +89 uV of offset (20 typical samples 0.13 to 199.42 uV, mean 102.5 uV), because the
+chopper phases P1B and P2B coupled unequally into g1 and g2 (0.071 fF from P1B to g1 against 0.018 fF to g2); 1.2 V
+edges through about 0.05 fF twice a 100 kHz period are some 12 pA, 90 uV across 7.7 Mohm. The clock guard of the
+layout notes leaves 2 aF of difference. On Magic's netlist of the guarded drawing the nominal offset reads 21.6 uV and
+the 20 samples -39.1 to 125.2 uV (mean 45.7 uV, a copy of this tree). CI simulates the merged netlist, which
+overstates the width mismatch of the narrow fingers of xm6 and xm9 (design notes, processor time), and reads the
+wider spread in the table.
 
 The worst phase-margin case is trim 0 with the cap DAC tracking at every corner. At fast with ``dacref_low=0.03``
 the code difference falls to 84 and trim 6 still meets the rule (7.57 Mohm). With ``dacref_low=0.05``, a code-32

@@ -91,21 +91,21 @@ matched. The extraction gives these totals to ground and to other nets:
    * - net
      - fF
    * - ``g1``, ``g2``
-     - 20.6, 17.0
+     - 22.6, 21.3
    * - ``s``
-     - 31.7
+     - 31.6
    * - ``d1``, ``d2``
-     - 10.8, 10.3
+     - 15.4, 12.3
    * - ``gl``, ``x``
-     - 267, 265
+     - 268, 266
    * - ``e1``, ``e2``
-     - 25.7, 30.4
+     - 28.5, 30.2
    * - ``IN``, ``FB``, ``OUT``
-     - 75.0, 37.0, 123
+     - 77.8, 37.5, 123
    * - whole block
-     - 2160
+     - 2179
 
-Most of ``gl`` and ``x`` is the gate strap of the 200 um rows of xm6 and xm9. ``g1`` carries 3.6 fF more than
+Most of ``gl`` and ``x`` is the gate strap of the 200 um rows of xm6 and xm9. ``g1`` carries 1.3 fF more than
 ``g2`` because the outer pair devices (A) spread its track wider than the inner ones (B).
 
 Sign-off
@@ -194,17 +194,24 @@ The check handles Manhattan edges only and fails on any other edge of a checked 
 draws small cases on each side of every bound of both rules (19.5 and 20.5 um for LU.b, 0.23 and 0.25 um for a
 Metal2 space), and checks that a missing or unreadable file fails.
 
+Clock guard
+-----------
+
+The chopper phases P1B and P2B run along the channel below the PMOS switch row, under CH1's own chopped nodes. In the
+first drawing they passed g1 and g2 unequally (0.071 fF from P1B to g1 against 0.018 fF to g2, and 0.051 fF from P2B
+to g2 against 0.028 fF to g1). Their edges injected some 12 pA, which gave the extracted core a fixed offset of about
++89 uV at typical (0.7 uV on the schematic), and the 20 typical samples read 0.13 to 199.42 uV. Mirror-symmetric
+trunks alone left 8 to 9 aF of difference a clock, because the nets around the tracks are not symmetric.
+
+Metal4 trunks now keep 2 um clear of the P1B and P2B tracks in x, and a VDD track takes the first track of that
+channel under them. That leaves 2 aF of difference a clock. In a copy of this drawing on Magic's extraction
+(``signoff sim ... tia_offset --corner typical``), the nominal offset reads 21.6 uV and the 20 typical samples
+-39.1 to 125.2 uV with a mean of 45.7 uV. DRC and LVS stay clean, the block keeps its size, the fast phase margin
+reads 57.8 degrees, and the planted fault is still caught.
+
 Open points
 -----------
 
 * The area above the bias rows, right of the capacitors, is empty. Splitting each Rf segment into two halves in
   series would fold the array to half its height and save about a fifth of the block.
 * The common centroid of the pair is one-dimensional.
-* The chopper phases P1B and P2B pass g1 and g2 unequally (0.071 fF from P1B to g1 against 0.018 fF to g2, and 0.051
-  fF from P2B to g2 against 0.028 fF to g1). Their edges inject some 12 pA, which gives the extracted core a fixed
-  offset of about +89 uV at typical (0.7 uV on the schematic), and the offset row holds by 0.6 uV. A change to the
-  drawing has been tried on a copy of the project, not yet in this one: no Metal4 trunk within 2 um of the P1B and P2B
-  tracks of the PMOS switch channel, and a VDD guard track under them. It leaves 2 aF of difference a clock, reads
-  21.6 uV nominal and -39.1 to 125.2 uV in the 20 typical samples (mean 45.7 uV), keeps DRC and LVS clean, the
-  block's size and the fast phase margin (57.8 degrees), and catches the planted fault. Mirror-symmetric trunks alone
-  left 8 to 9 aF a clock, because the nets around the tracks are not symmetric.

@@ -1,10 +1,10 @@
 """Merge the parallel fingers of Magic's extraction of tia_core into one instance each, for simulation.
 
-Magic extracts every finger of a drawn transistor as its own instance: the drawn core has 271 transistors where its
-schematic has 72, and ngspice evaluates each of them at every iteration. Fingers that share all four nets and are
-equal in model, size and junctions are one device with the kit's multiplier m, which the kit's models scale
-exactly (currents and charges) and which also scales their mismatch by 1/sqrt(m), as the fingers' own spread
-averages. Capacitors, resistors and every other line are copied as they are.
+Magic extracts every finger of a drawn transistor as its own instance, and ngspice evaluates each of them at every
+iteration. Fingers that share all four nets and are equal in model, size and junctions become one device with the
+kit's multiplier m, which is exact for nominal runs. In a mismatch sample the kit divides the threshold and mobility
+sigmas by sqrt(m) but not the width and length terms, so narrow merged fingers carry more width mismatch than the
+fingers would. Capacitors, resistors and every other line are copied as they are.
 
     python3 layout/merge_fingers.py build/extracted/tia_core.spice build/extracted/tia_core.merged.spice
 """

@@ -38,19 +38,22 @@ the model is not built. The margin is the distance of the worst corner to the ne
 | transimpedance (MOhm) | 5.5 to 9.5 | 7.74 (trim 2) | 8.39 (trim 0) | 7.57 (trim 6) | 1.11 | `tia_gain`, extracted TIA |
 | the same, DAC reference 3% low (MOhm) | 5.5 to 9.5 | | | 7.57 (trim 6) | 1.93 | `tia_gain --at dacref_low=0.03`, extracted TIA |
 | input noise, 10 Hz to 2 kHz (pArms) | at most 4 | 3.15 | 3.22 | 3.38 | 0.62 | `tia_noise`, extracted TIA, .noise estimate of the unchopped circuit |
-| CH1 switching term (pArms), beside the noise | recorded | 1.10 | 1.05 | 1.18 | | `tia_noise`, extracted TIA, from the measured Cx |
+| CH1 switching term (pArms), beside the noise | recorded | 1.11 | 1.06 | 1.19 | | `tia_noise`, extracted TIA, from the measured Cx |
 | noise at DAC code 30 (pArms) | recorded, aim 5 | 6.72 | 7.07 | 6.46 | | `tia_noise`, extracted TIA |
-| phase margin (deg), worst of 8 cases | at least 55 | 80.3 | 98.2 | 57.9 | 2.9 | `tia_loop`, extracted TIA |
+| phase margin (deg), worst of 8 cases | at least 55 | 80.3 | 98.1 | 57.8 | 2.8 | `tia_loop`, extracted TIA |
 | DAC reference loop phase margin (deg), worse of codes 0 and 63 | at least 55 | 67.3 | 61.1 | 81.2 | 6.1 | `dac_loop`, schematic DAC |
-| offset (uV), 20 mismatch samples | within +-200 | 0.13 to 199.42 | | | 0.6 | `tia_offset`, extracted TIA, typical corner |
+| offset (uV), 20 mismatch samples | within +-200 | -124.2 to 167.9 (mean 8.6) | | | 32.1 | `tia_offset`, extracted TIA with merged fingers, typical corner |
 | ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | 0.20 to 1.20 | | 0.8 | `adc_dc`, schematic |
 | the same at ss, 0 C and 1.32 V (LSB) | within +-2 | | 0.20 (no mismatch) | | 1.8 | `adc_dc --at vdd=1.32`, schematic |
 | residual baseline (nA) | within +-0.5 | in the sign-off table | | | | `channel`, extracted TIA |
 | gain from codes (MOhm) | 5.5 to 9.5 | in the sign-off table | | | | `channel`, extracted TIA |
 | power (uW) | at most 120 | analog share only | | | | `channel`; the controller's share is not measured yet |
-The offset row holds by 0.6 uV on the extraction: the layout adds about +89 uV, because the chopper phases couple
-unequally into the OTA's inputs (`doc/layout_notes.rst`), and this is the next change to the drawing. The schematic
-figures before the drawing, the slow and fast offset samples (run outside CI) and the operating points of every TIA
+
+The chopper phases no longer couple unequally into the OTA's inputs: a guard track and cleared trunks removed the
++89 uV that the first drawing added (`doc/layout_notes.rst`). The channel's rows simulate Magic's extraction with each
+transistor's parallel fingers merged into one instance (`layout/merge_fingers.py`), which is exact for nominal runs
+and overstates the width mismatch of narrow fingers. On Magic's own netlist a copy read -39.1 to 125.2 uV (mean
+45.7 uV). The schematic figures before the drawing, the slow and fast offset samples (run outside CI) and the operating points of every TIA
 device (`make op-points`) are in `doc/frontend_notes.rst`. The crossings of the specification's ranges (ss cold at
 1.32 V, ff hot at 1.08 V, passives against transistors) are in `doc/crossings.rst` (`make crossings`). Every unmet or
 unbuilt row is listed with its reason in `signoff/pending`.
