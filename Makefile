@@ -11,11 +11,29 @@ include rtl/rtl.mk
 # BENCH IMAGES
 CHANNEL_VVP := build/benches/channel_cosim.vvp
 
-benches: $(CHANNEL_VVP)
+# The channel's post step replays the controller's ports on this netlist of the kit's cells for its power share.
+# The cells' simulation models come from the same Liberty, because Icarus refuses the kit's Verilog specify paths.
+PDK_ROOT ?= /opt/pdk
+CONTROLLER_CELLS := build/benches/orgel_ctrl_cells.v
+CELL_MODELS := build/benches/sg13g2_cells_typ.v
+TYPICAL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+benches: $(CHANNEL_VVP) $(CONTROLLER_CELLS) $(CELL_MODELS)
 
 $(CHANNEL_VVP): $(RTL_SOURCES) benches/channel_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s channel_cosim -o $@ $(RTL_SOURCES) benches/channel_cosim.sv
+
+$(CONTROLLER_CELLS): rtl/orgel_ctrl.sv
+	mkdir -p $(@D)
+	yosys -q -l $(@:.v=.log) -p "read_slang --top orgel_ctrl rtl/orgel_ctrl.sv; synth -flatten -top orgel_ctrl; \
+	  dfflibmap -liberty $(TYPICAL_LIBERTY); abc -liberty $(TYPICAL_LIBERTY); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; stat -liberty $(TYPICAL_LIBERTY); \
+	  write_verilog -noattr $@"
+
+$(CELL_MODELS): $(TYPICAL_LIBERTY)
+	mkdir -p $(@D)
+	yosys -q -p "read_liberty -ignore_miss_func $(TYPICAL_LIBERTY); write_verilog -noattr $@"
 
 # DRAWN TIA CORE
 # The kit's PCells need KLayout's Python ($$PYTHON_EXE); the drawn GDS must pass the project's own rule check.

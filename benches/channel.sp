@@ -76,17 +76,24 @@ save v(vdd_s) i(vvdd) v(vcm_s) i(vvcm) v(vrp_s) i(vvrp) v(vrn_s) i(vvrn) v(clk_s
 + v(tia_out) v(step_pos_a) v(finish_a)
 stop when v(finish_a) > 0.5
 run
-eprvcd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid zero0 zero1 zero2 zero3 zero4 zero5 zero6 zero7 zero8 zero9 trim0 trim1 trim2 code0 code1 code2 code3 code4 code5 cal_done cal_fail step_pos step_neg > channel.vcd
+* Every controller port goes into the VCD, since the post step takes the controller's power from their activity.
+eprvcd clk_d chop_d rstn_d comp_d manual_d tin0 tin1 tin2 cin0 cin1 cin2 cin3 cin4 cin5
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid zero0 zero1 zero2 zero3 zero4 zero5 zero6 zero7 zero8 zero9
++ trim0 trim1 trim2 code0 code1 code2 code3 code4 code5 cal_done cal_fail tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ muxv track top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 step_pos step_neg > channel.vcd
 
 * POWER OVER TWO WHOLE CONVERSIONS BEFORE THE FIRST STEP
-* Every source that feeds the channel counts; the controller draws nothing in d_cosim.
+* Every source that feeds the channel counts. The controller draws nothing in d_cosim, so the post step adds its
+* share over the same window from the ports' activity.
 meas tran tpos when v(step_pos_a)=0.5 rise=1
 if tpos > 100e-6
   let from = tpos - 100e-6
   let p_all = -v(vdd_s)*i(vvdd) - v(vcm_s)*i(vvcm) - v(vrp_s)*i(vvrp) - v(vrn_s)*i(vvrn) - v(clk_s)*i(vclk) - v(chop_s)*i(vchop)
   meas tran p_analog avg p_all from=$&from to=$&tpos
   let analog_power_uw = p_analog*1e6
-  print analog_power_uw
+  let power_from_s = from
+  let power_to_s = tpos
+  print analog_power_uw power_from_s power_to_s
 else
   echo error: the first pore step was not reached, so no power is measured
 end

@@ -39,8 +39,11 @@ def read_vcd(text):
         raise MeasureError("the VCD has no $enddefinitions")
     signals = {name: ([], []) for name in names.values()}
     time = 0.0
+    comment = False
     for word in body[1].split():
-        if word.startswith("#"):
+        if comment or word == "$comment":
+            comment = word != "$end"
+        elif word.startswith("#"):
             try:
                 time = int(word[1:]) * unit
             except ValueError:
@@ -167,15 +170,26 @@ def figures(signals):
     return result
 
 
+def power(signals, run_log, folder):
+    """Analog share from the deck's run log and the controller's share from its ports, over one window."""
+    import controller_power
+    try:
+        return controller_power.channel_power(signals, run_log, folder)
+    except controller_power.PowerError as error:
+        raise MeasureError(f"power: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("vcd", nargs="?", help="default: channel.vcd in $SIGNOFF_DIR or the current folder")
+    parser.add_argument("--run-log", help="the deck's output with the analog share; default: run.log beside the VCD")
     args = parser.parse_args(argv)
     path = Path(args.vcd or Path(os.environ.get("SIGNOFF_DIR", "."), "channel.vcd"))
     try:
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
-        result = figures(read_vcd(path.read_text()))
+        signals = read_vcd(path.read_text())
+        result = figures(signals)
     except MeasureError as error:
         print(f"channel_measure: error: {error}", file=sys.stderr)
         return 1
@@ -195,6 +209,15 @@ def main(argv=None):
     if result["rail_codes"]:
         print("channel_measure: error: a step or baseline code sits at a rail, so the gain is clipped", file=sys.stderr)
         return 1
+
+    # The controller's share is OpenSTA's estimate from the typical Liberty on a netlist without wires or clock tree.
+    try:
+        shares = power(signals, Path(args.run_log or path.parent / "run.log"), path.resolve().parent)
+    except MeasureError as error:
+        print(f"channel_measure: error: {error}", file=sys.stderr)
+        return 1
+    print(f"controller_power_uw = {shares['controller_power_uw']:.4g}")
+    print(f"power_uw = {shares['power_uw']:.4g}")
     return 0
 
 

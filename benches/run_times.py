@@ -11,8 +11,8 @@ CPU = re.compile(r"^cpu_seconds = ([\d.]+)\s*$", re.M)
 def run_times(root):
     """{bench: [(cpu seconds or None, wall seconds) of each run]}.
 
-    Each deck prints its ngspice process's own processor time last. Wall time spans the first and the last file
-    written in the run's folder."""
+    Each deck prints its ngspice process's own processor time last, in run.log, and a command bench prints its
+    children's in command.log. Wall time spans the first and the last file written in the run's folder."""
     spec = Path(root, "spec")
     if not spec.is_dir():
         raise FileNotFoundError(f"{spec} does not exist: signoff ran no bench")
@@ -22,8 +22,8 @@ def run_times(root):
             stamps = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
             if not stamps:
                 continue
-            log = run / "run.log"
-            cpu = CPU.findall(log.read_text(errors="replace")) if log.is_file() else []
+            logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
+            cpu = CPU.findall("".join(log.read_text(errors="replace") for log in logs))
             found.setdefault(bench.name, []).append((float(cpu[-1]) if cpu else None, max(stamps) - min(stamps)))
     return found
 

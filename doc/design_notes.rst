@@ -303,3 +303,30 @@ Layout of the TIA core
   draws every size from the netlist. Its first rebuild left the small Cc unwired, because the plate tabs stood 8 um
   either side of the plate's middle. They now stand a quarter of the plate's width in on plates under 32 um, which
   leaves Cf and Cc as they were. The patched drawing matches its netlist, and ``tia_loop`` reads -16.8 degrees there.
+
+Controller through the stock flow, and its power
+------------------------------------------------
+
+- **The stock synthesis gave 3,220 cells, and detailed routing took 11 CPU-minutes.** ABC's speed script, run against a
+  1 MHz clock, duplicated logic and added 390 buffers (Yosys' own mapping of the same RTL gives 1,790 cells). The router
+  started from 1,220 violations and needed eight iterations on two threads. A core at 30% utilisation instead of 45%
+  took longer (14 CPU-minutes). The flow now synthesises with ``ABC_AREA = 1``, which gives 2,430 cells and a whole flow
+  of about 9.5 CPU-minutes, routed clean.
+- **The clock tree drew half of the routed controller's power.** The tree builder chose ``sg13g2_buf_16`` for all 53
+  tree buffers, and the block drew 21.5 uW at typical, 10.6 uW of it in the tree. With ``CTS_BUF_LIST`` limited to
+  ``sg13g2_buf_2`` and ``sg13g2_buf_4`` the tree draws 3.8 uW and the block 14.2 uW, with both slacks as before.
+- **Port activity alone overestimated the controller by a factor of 3.6.** OpenSTA propagates activity from the ports
+  into the netlist by probabilities, and on the Yosys netlist it read 41.3 uW where the same run's full activity gives
+  11.4 uW. The controller is deterministic, so the channel's post step now replays the ports from reset on into the
+  netlist in Icarus and dumps the power window. The replay's outputs are compared with the channel's after every
+  strobe in the window, which also catches a wrong name or bit order in the mapping.
+- **OpenSTA annotated only the 67 ports.** ``read_vcd`` takes its activity from each cell's pins in the cell's own scope,
+  and a dump of the netlist's top level alone leaves every cell pin without one. Both testbenches now dump every level,
+  and both scripts refuse a power report with an unannotated pin.
+- **Icarus refuses the kit's Verilog cell views** ("ifnone with an edge-sensitive path is not supported"). The
+  simulation models are written by Yosys from the typical Liberty instead, at run time and outside the repository.
+- **The replay disagreed on TOP.** Outputs were first compared half a cycle after DVALID, which is the falling edge that
+  raises TOP, and the zero-delay replay and d_cosim's 1 ns output delay read that edge differently. They are compared a
+  quarter cycle after the strobe.
+- **The channel's VCD reader refused an Icarus file.** Icarus writes a ``$comment`` after the definitions, which the
+  reader took as an unreadable word. Comments are now skipped.

@@ -51,7 +51,8 @@ Findings of the first review
      - medium
      - The controller runs in d_cosim and draws no supply current, so the power row would leave it out.
      - Add the routed controller's power from OpenROAD with the channel run's activity. The row stays pending until then.
-     - ``channel`` prints the analog share; ``orgel_pore:spec:power`` is pending
+     - ``channel`` prints ``power_uw``, the analog share plus the controller's ports replayed on a Yosys netlist;
+       ``flow`` prints the routed controller's power; ``orgel_pore:spec:power`` waits for the channel's next CI run
    * - DR-6
      - high
      - The closed loop is second order, so converting 36 us after the DAC moves reads the gain step 25 to 35% short and picks
@@ -106,8 +107,8 @@ Cases of the second reading
      - CLK_CHOP changes on a CLK_SAR rising edge, and a controller that samples it on that edge can align its frame one cycle
        early or late, which moves the sample 1 us from the triangle's mean crossing (about 2.5 codes).
      - CLK_CHOP changes on CLK_SAR rising edges and the controller samples it on the falling edge.
-     - ``tests/rtl``; the channel bench delays CLK_CHOP by 2 ns after CLK_SAR. The flow constraint is pending as
-       ``orgel_pore:spec:flow_setup``
+     - ``tests/rtl``; the channel bench delays CLK_CHOP by 2 ns after CLK_SAR; ``flow`` times CLK_CHOP from the rising
+       edge to the falling edge (``setup_slack_ns``, ``hold_slack_ns``)
    * - R2-3
      - medium
      - A start-up at 70 C followed by cooling to 0 C moves the trimmed Rf from 8.11 to 9.56 Mohm, above the 9.5 Mohm limit.

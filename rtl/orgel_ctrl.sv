@@ -1,5 +1,6 @@
 // SAR sequencer and start-up calibration of one orgel-pore channel.
 `timescale 1ns/1ps
+`default_nettype none
 
 module orgel_ctrl #(
   parameter int SETTLE_FRAMES       = 4,
@@ -72,6 +73,12 @@ module orgel_ctrl #(
   logic [SUM_BITS-1:0] zero_sum;
   logic [SUM_BITS-1:0] reading_sum;  // conversions at one CODE near the window's edge
 
+  // The rounded mean of the zero conversions is taken one bit wider, so the rounding cannot wrap.
+  localparam int ZERO_BITS = SUM_BITS + 1;
+  localparam logic [ZERO_BITS-1:0] ZERO_DIVISOR = ZERO_BITS'(ZERO_CONVERSIONS);
+
+  logic [ZERO_BITS-1:0] zero_total;
+
   // RESET RELEASE
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -119,8 +126,9 @@ module orgel_ctrl #(
   logic [9:0] decided;
   logic       bit_cycle;
 
-  assign bit_cycle = convert && edge_cycle >= FIRST_BIT && edge_cycle <= LAST_BIT;
-  assign decided   = (B & ~trial) | (COMP ? trial : 10'd0);
+  assign bit_cycle  = convert && edge_cycle >= FIRST_BIT && edge_cycle <= LAST_BIT;
+  assign decided    = (B & ~trial) | (COMP ? trial : 10'd0);
+  assign zero_total = ZERO_BITS'(zero_sum) + ZERO_BITS'(decided) + ZERO_BITS'(ZERO_CONVERSIONS / 2);
 
   always_ff @(posedge CLK_SAR or negedge reset_n)
     if (!reset_n) begin
@@ -130,7 +138,7 @@ module orgel_ctrl #(
       DOUT   <= 10'd0;
       DVALID <= 1'b0;
     end else begin
-      DVALID <= 1'b0;
+      DVALID <= bit_cycle && frame_end;
       if (convert && edge_cycle == SAMPLE) begin
         TRACK <= 1'b0;
         B     <= 10'b10_0000_0000;
@@ -138,10 +146,7 @@ module orgel_ctrl #(
       end else if (bit_cycle) begin
         B     <= decided | (trial >> 1);
         trial <= trial >> 1;
-        if (frame_end) begin
-          DOUT   <= decided;
-          DVALID <= 1'b1;
-        end
+        if (frame_end) DOUT <= decided;
       end else if (edge_cycle == RETRACK) begin
         TRACK <= 1'b1;
       end
@@ -166,21 +171,23 @@ module orgel_ctrl #(
   assign step_drift = 11'(int'(decided) - int'(step_first));
   assign rail       = (decided == 10'd0) || (decided == RAIL_HIGH);
 
-  assign readings_agree = zero_drift <= GAIN_TOLERANCE && zero_drift >= -GAIN_TOLERANCE &&
-                          step_drift <= GAIN_TOLERANCE && step_drift >= -GAIN_TOLERANCE;
+  localparam logic signed [10:0] DRIFT_LIMIT = 11'(GAIN_TOLERANCE);
+
+  assign readings_agree = zero_drift <= DRIFT_LIMIT && zero_drift >= -DRIFT_LIMIT &&
+                          step_drift <= DRIFT_LIMIT && step_drift >= -DRIFT_LIMIT;
 
   always_comb begin
     trim_found = 1'b0;
     trim_pick  = 3'd7;
     for (int t = 7; t >= 0; t--)
-      if (gain_sum >= (2 * GAIN_TARGET + 6 + t) / (7 + t)) begin
+      if (gain_sum >= 12'((2 * GAIN_TARGET + 6 + t) / (7 + t))) begin
         trim_found = 1'b1;
         trim_pick  = 3'(t);
       end
   end
 
   // Short of the target but still above 5.5 Mohm at code 7, the channel is usable and goes on.
-  assign gain_usable = trim_found || gain_sum >= (2 * GAIN_FLOOR + 13) / 14;
+  assign gain_usable = trim_found || gain_sum >= 12'((2 * GAIN_FLOOR + 13) / 14);
   assign trim_load   = trim_found ? trim_pick : 3'd7;
   assign gain_retry  = !readings_agree && tries < 4'(GAIN_TRIES);
   assign gain_accept = readings_agree && gain_usable;
@@ -201,9 +208,9 @@ module orgel_ctrl #(
   assign offset_scaled = SCALED_BITS'(distance * (WINDOW_DEN * UNIT_SCALE));
   assign window_scaled = SCALED_BITS'(ZERO_CONVERSIONS * CONFIRM_CONVERSIONS * WINDOW_NUM * int'(unit_product));
 
-  assign below_limit = distance < -ZERO_CONVERSIONS * CONFIRM_CONVERSIONS * NEGATIVE_LIMIT;
-  assign far_outside = offset_scaled > window_scaled + BAND_SCALED;
-  assign far_inside  = offset_scaled < window_scaled - BAND_SCALED;
+  assign below_limit = distance < SCALED_BITS'(-ZERO_CONVERSIONS * CONFIRM_CONVERSIONS * NEGATIVE_LIMIT);
+  assign far_outside = offset_scaled > window_scaled + SCALED_BITS'(BAND_SCALED);
+  assign far_inside  = offset_scaled < window_scaled - SCALED_BITS'(BAND_SCALED);
   assign in_window   = offset_scaled <= window_scaled;
 
   // CALIBRATION
@@ -236,124 +243,128 @@ module orgel_ctrl #(
         mode_taken <= 1'b1;
       end
 
-      if (step == RUN && manual) begin
-        TRIM <= TRIM_IN;
-        TAP  <= 8'd1 << TRIM_IN;
-        CODE <= CODE_IN;
-      end
+      // A step reaches RUN only after its last wait, so no wait runs alongside the manual pins.
+      if (frame_end && frames_left != 8'd0) begin
+        frames_left <= frames_left - 8'd1;
+        convert     <= (frames_left == 8'd1);
+      end else if (step == RUN) begin
+        if (manual) begin
+          TRIM <= TRIM_IN;
+          TAP  <= 8'd1 << TRIM_IN;
+          CODE <= CODE_IN;
+        end
+      end else if (frame_end && convert) begin
+        // A failed step keeps TRIM and CODE as they are and runs on, so the host still sees data.
+        if (rail) begin
+          CAL_FAIL <= 1'b1;
+          CAL_DONE <= 1'b1;
+          MUXV     <= 1'b0;
+          step     <= RUN;
+        end else begin
+          case (step)
+            ZERO_STEP: begin
+              zero_sum <= zero_sum + SUM_BITS'(decided);
+              if (count == 4'(ZERO_CONVERSIONS - 1)) begin
+                ZERO  <= 10'(zero_total / ZERO_DIVISOR);
+                MUXV  <= 1'b0;
+                count <= 4'd0;
+                if (manual) begin
+                  CAL_DONE <= 1'b1;
+                  step     <= RUN;
+                end else begin
+                  step <= GAIN_STEP;
+                end
+              end else begin
+                count <= count + 4'd1;
+              end
+            end
 
-      if (frame_end) begin
-        if (frames_left != 8'd0) begin
-          frames_left <= frames_left - 8'd1;
-          convert     <= (frames_left == 8'd1);
-        end else if (convert && step != RUN) begin
-          // A failed step keeps TRIM and CODE as they are and runs on, so the host still sees data.
-          if (rail) begin
-            CAL_FAIL <= 1'b1;
-            CAL_DONE <= 1'b1;
-            MUXV     <= 1'b0;
-            step     <= RUN;
-          end else begin
-            case (step)
-              ZERO_STEP: begin
-                zero_sum <= zero_sum + SUM_BITS'(decided);
-                count    <= count + 4'd1;
-                if (count == 4'(ZERO_CONVERSIONS - 1)) begin
-                  ZERO  <= 10'((zero_sum + SUM_BITS'(decided) + SUM_BITS'(ZERO_CONVERSIONS / 2)) / ZERO_CONVERSIONS);
-                  MUXV  <= 1'b0;
+            // Readings at DAC 0, 32, 0 and 32, each after its own wait
+            GAIN_STEP: begin
+              // The run after a failed step converts every frame, so only a step that goes on waits.
+              if (count != 4'd3 || gain_retry || gain_accept) begin
+                frames_left <= 8'(WAIT_FRAMES);
+                convert     <= (WAIT_FRAMES == 0);
+              end
+              case (count)
+                4'd0: begin
+                  count      <= 4'd1;
+                  zero_first <= decided;
+                  CODE       <= 6'd32;
+                end
+                4'd1: begin
+                  count      <= 4'd2;
+                  step_first <= decided;
+                  CODE       <= 6'd0;
+                end
+                4'd2: begin
+                  count       <= 4'd3;
+                  zero_second <= decided;
+                  CODE        <= 6'd32;
+                end
+                default: begin
+                  // A pore event during the step shows as a pair that disagrees, and the step is repeated.
                   count <= 4'd0;
-                  if (manual) begin
+                  CODE  <= 6'd0;
+                  if (gain_retry) begin
+                    tries <= tries + 4'd1;
+                  end else if (gain_accept) begin
+                    TRIM         <= trim_load;
+                    TAP          <= 8'd1 << trim_load;
+                    unit_product <= 16'(gain_sum * (7 + int'(trim_load)));
+                    step         <= BASELINE;
+                  end else begin
+                    if (readings_agree) begin
+                      TRIM <= 3'd7;
+                      TAP  <= 8'h80;
+                    end
+                    CAL_FAIL <= 1'b1;
                     CAL_DONE <= 1'b1;
                     step     <= RUN;
-                  end else begin
-                    step <= GAIN_STEP;
                   end
                 end
-              end
+              endcase
+            end
 
-              // Readings at DAC 0, 32, 0 and 32, each after its own wait
-              GAIN_STEP: begin
-                // The run after a failed step converts every frame, so only a step that goes on waits.
-                count <= count + 4'd1;
-                if (count != 4'd3 || gain_retry || gain_accept) begin
-                  frames_left <= 8'(WAIT_FRAMES);
-                  convert     <= (WAIT_FRAMES == 0);
-                end
-                case (count)
-                  4'd0: begin
-                    zero_first <= decided;
-                    CODE       <= 6'd32;
-                  end
-                  4'd1: begin
-                    step_first <= decided;
-                    CODE       <= 6'd0;
-                  end
-                  4'd2: begin
-                    zero_second <= decided;
-                    CODE        <= 6'd32;
-                  end
-                  default: begin
-                    // A pore event during the step shows as a pair that disagrees, and the step is repeated.
-                    count <= 4'd0;
-                    CODE  <= 6'd0;
-                    if (gain_retry) begin
-                      tries <= tries + 4'd1;
-                    end else if (gain_accept) begin
-                      TRIM         <= trim_load;
-                      TAP          <= 8'd1 << trim_load;
-                      unit_product <= 16'(gain_sum * (7 + int'(trim_load)));
-                      step         <= BASELINE;
-                    end else begin
-                      if (readings_agree) begin
-                        TRIM <= 3'd7;
-                        TAP  <= 8'h80;
-                      end
-                      CAL_FAIL <= 1'b1;
-                      CAL_DONE <= 1'b1;
-                      step     <= RUN;
-                    end
-                  end
-                endcase
+            // One conversion a CODE, and CONFIRM_CONVERSIONS in all near the window's edge
+            BASELINE: begin
+              if (!confirming && CODE == 6'd0 && below_limit) begin
+                CAL_FAIL <= 1'b1;
+                CAL_DONE <= 1'b1;
+                step     <= RUN;
+              end else if (!confirming && far_inside) begin
+                CAL_DONE <= 1'b1;
+                step     <= RUN;
+              end else if (!confirming && !far_outside && CONFIRM_CONVERSIONS > 1) begin
+                confirming  <= 1'b1;
+                count       <= 4'd1;
+                reading_sum <= SUM_BITS'(decided);
+              end else if (confirming && count != 4'(CONFIRM_CONVERSIONS - 1)) begin
+                count       <= count + 4'd1;
+                reading_sum <= reading_sum + SUM_BITS'(decided);
+              end else if (in_window) begin
+                confirming <= 1'b0;
+                CAL_DONE   <= 1'b1;
+                step       <= RUN;
+              end else if (CODE == CODE_MAX) begin
+                confirming <= 1'b0;
+                CAL_FAIL   <= 1'b1;
+                CAL_DONE   <= 1'b1;
+                step       <= RUN;
+              end else begin
+                confirming  <= 1'b0;
+                CODE        <= CODE + 6'd1;
+                frames_left <= 8'(STEP_WAIT_FRAMES);
+                convert     <= (STEP_WAIT_FRAMES == 0);
               end
+            end
 
-              // One conversion a CODE, and CONFIRM_CONVERSIONS in all near the window's edge
-              BASELINE: begin
-                if (!confirming && CODE == 6'd0 && below_limit) begin
-                  CAL_FAIL <= 1'b1;
-                  CAL_DONE <= 1'b1;
-                  step     <= RUN;
-                end else if (!confirming && far_inside) begin
-                  CAL_DONE <= 1'b1;
-                  step     <= RUN;
-                end else if (!confirming && !far_outside && CONFIRM_CONVERSIONS > 1) begin
-                  confirming  <= 1'b1;
-                  count       <= 4'd1;
-                  reading_sum <= SUM_BITS'(decided);
-                end else if (confirming && count != 4'(CONFIRM_CONVERSIONS - 1)) begin
-                  count       <= count + 4'd1;
-                  reading_sum <= reading_sum + SUM_BITS'(decided);
-                end else if (in_window) begin
-                  confirming <= 1'b0;
-                  CAL_DONE   <= 1'b1;
-                  step       <= RUN;
-                end else if (CODE == CODE_MAX) begin
-                  confirming <= 1'b0;
-                  CAL_FAIL   <= 1'b1;
-                  CAL_DONE   <= 1'b1;
-                  step       <= RUN;
-                end else begin
-                  confirming  <= 1'b0;
-                  CODE        <= CODE + 6'd1;
-                  frames_left <= 8'(STEP_WAIT_FRAMES);
-                  convert     <= (STEP_WAIT_FRAMES == 0);
-                end
-              end
-
-              default: ;
-            endcase
-          end
+            default: ;
+          endcase
         end
       end
     end
 
 endmodule
+
+`default_nettype wire

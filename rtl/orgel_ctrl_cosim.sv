@@ -1,5 +1,6 @@
 // Wrapper of orgel_ctrl for the ngspice d_cosim model, with vector ports only.
 `timescale 1ns/1ps
+`default_nettype none
 
 // The Icarus shim of d_cosim packs each port into one 32-bit VPI word, so the output vector is
 // split in two ports. Nodes are listed port by port and from the highest bit down, which gives
@@ -10,9 +11,9 @@ module orgel_ctrl_cosim #(
   parameter int SETTLE_FRAMES    = 4,
   parameter int ZERO_CONVERSIONS = 4
 ) (
-  input  [13:0]  din,
-  output [52:32] dout_high,
-  output [31:0]  dout_low
+  input  wire [13:0]  din,
+  output wire [52:32] dout_high,
+  output wire [31:0]  dout_low
 );
 
   wire [52:0] dout;
@@ -46,3 +47,5 @@ module orgel_ctrl_cosim #(
   );
 
 endmodule
+
+`default_nettype wire

@@ -197,7 +197,10 @@ def test_garbled_vcd_is_refused(text):
         cm.read_vcd(text)
 
 
-def test_rail_and_fail_make_the_command_fail(tmp_path, capsys):
+# The power step has its own tests (test_controller_power.py); here it returns fixed shares.
+def test_rail_and_fail_make_the_command_fail(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cm, "power", lambda signals, run_log, folder: {
+        "analog_power_uw": 15.0, "controller_power_uw": 11.0, "power_uw": 26.0})
     path = tmp_path / "channel.vcd"
     path.write_text(channel(positive=0).text())
     assert cm.main([str(path)]) == 1
@@ -210,6 +213,7 @@ def test_rail_and_fail_make_the_command_fail(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "residual_na = 1.23077" in out
     assert "gain_tries = 1" in out and "cal_time_us = 994.79" in out
+    assert "controller_power_uw = 11" in out and "power_uw = 26" in out
 
 
 def test_missing_file_fails(tmp_path):

@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "orgel_ctrl.sv"
 WRAPPER = ROOT / "rtl" / "orgel_ctrl_cosim.sv"
@@ -108,3 +110,30 @@ def test_cosim_deck_fails_on_garbled_controller(tmp_path):
     assert result.returncode != 0
     assert "does not run, FAIL" in log
     assert ", PASS" not in log
+
+
+# Lint of the controller and its wrapper with both parameter sets that the benches build
+@pytest.mark.parametrize("parameters", [[], ["-GSETTLE_FRAMES=0", "-GZERO_CONVERSIONS=1"]])
+def test_lint_is_clean(parameters):
+    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "orgel_ctrl_cosim", *parameters,
+                  str(CONTROLLER), str(WRAPPER)], ROOT, 120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stderr and "%Error" not in result.stderr, result.stderr
+
+
+def test_lint_catches_an_undeclared_net(tmp_path):
+    text = CONTROLLER.read_text()
+    assert "  assign reset_n = reset_sync[1];\n" in text
+    copy = tmp_path / "orgel_ctrl.sv"
+    copy.write_text(text.replace("  assign reset_n = reset_sync[1];\n",
+                                 "  assign reset_n = reset_sync[1];\n  assign reset_spare = reset_sync[0];\n"))
+    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "orgel_ctrl", str(copy)], ROOT, 120)
+    assert result.returncode != 0
+    assert "reset_spare" in result.stderr
+
+
+def test_every_rtl_file_sets_no_default_net_type():
+    for path in (CONTROLLER, WRAPPER):
+        lines = path.read_text().splitlines()
+        assert "`default_nettype none" in lines[:4], path.name
+        assert lines[-1] == "`default_nettype wire", path.name

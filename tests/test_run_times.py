@@ -44,3 +44,9 @@ def test_several_folders_are_summed(tmp_path, capsys):
     assert run_times.main(["run_times.py", str(tmp_path / "orgel_pore"), str(tmp_path / "tia_core")]) == 0
     out = capsys.readouterr().out
     assert "orgel_pore:channel" in out and "tia_core:tia_gain" in out and "2.0 CPU-minutes" in out
+
+
+def test_command_bench_reports_in_its_command_log(tmp_path):
+    write(tmp_path / "spec/flow/typical/command.log", 367, "route_violations = 0\ncpu_seconds = 615.1\n")
+    write(tmp_path / "spec/flow/typical/header.spice", 0, "")
+    assert run_times.run_times(tmp_path) == {"flow": [(615.1, 367)]}

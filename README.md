@@ -47,7 +47,16 @@ the model is not built. The margin is the distance of the worst corner to the ne
 | the same at ss, 0 C and 1.32 V (LSB) | within +-2 | | 0.20 (no mismatch) | | 1.8 | `adc_dc --at vdd=1.32`, schematic |
 | residual baseline (nA) | within +-0.5 | in the sign-off table | | | | `channel`, extracted TIA |
 | gain from codes (MOhm) | 5.5 to 9.5 | in the sign-off table | | | | `channel`, extracted TIA |
-| power (uW) | at most 120 | analog share only | | | | `channel`; the controller's share is not measured yet |
+| power (uW) | at most 120 | in the sign-off table | | | | `channel`, analog share plus the controller's Liberty estimate |
+| controller routing violations | 0 | 0 | | | 0 | `flow`, routed controller |
+| controller setup slack (ns), slow and fast Liberty, 5% derate | at least 0 | | 292.44 | 296.84 | 292.44 | `flow`, routed and extracted |
+| controller hold slack (ns), the same | at least 0 | | 0.301 | 0.126 | 0.126 | `flow`, routed and extracted |
+| controller power (uW), typical Liberty | recorded | 14.2 | | | | `flow`, routed and extracted, own Icarus activity |
+The controller is taken through the kit's stock OpenROAD flow by `flow/run_flow.py` (`doc/controller_flow.rst`). Its
+slacks come from OpenSTA on the routed block at the slow and fast Liberty corners, not from the analog corners. The
+channel's `power_uw` adds the controller's share, replayed from the channel's own port activity on a Yosys netlist
+without wires or clock tree, to the analog share. The flow's `make lvs` fails as installed, so the controller has no
+LVS.
 The offset row holds by 0.6 uV on the extraction: the layout adds about +89 uV, because the chopper phases couple
 unequally into the OTA's inputs (`doc/layout_notes.rst`), and this is the next change to the drawing. The schematic
 figures before the drawing, the slow and fast offset samples (run outside CI) and the operating points of every TIA
@@ -64,7 +73,8 @@ distance and the wide-line spacing rules.
 
 ## Set-up
 
-The project needs the machine's ngspice 45, Icarus Verilog, the SG13G2 kit under `$PDK_ROOT`, and the sign-off tool
+The project needs the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, OpenSTA, the stock OpenROAD flow under
+`$FLOW_HOME`, the SG13G2 kit under `$PDK_ROOT`, and the sign-off tool
 `signoff`, which judges every figure against the specification's locked limits. Only a run that ends in SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -75,7 +85,8 @@ make channel      # builds the controller and runs the whole-channel bench at th
 make test         # installs the Python requirements, builds, and runs the tests (python3 -m pytest -q tests)
 ```
 
-`make bench NAME=tia_loop CORNER=slow` runs one bench at one corner, `make offset-corners` runs the offset samples at
+`make bench NAME=tia_loop CORNER=slow` runs one bench at one corner (`make bench NAME=flow` routes the controller, about
+10 CPU-minutes on two threads), `make offset-corners` runs the offset samples at
 slow and fast outside CI, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it needs, builds, runs the tests and
 the sign-off, prints `signoff/pending` and the processor time of every bench run with their sum (the budget is
 200 CPU-minutes in all and 60 minutes a run).
@@ -149,8 +160,9 @@ Cycle k is k us after that edge.
 | `analog/` | one subcircuit a file; `afe.spice` is the parent with the kit buffers, included by the decks |
 | `benches/` | ngspice decks, one for each bench of `signoff/orgel_pore.toml`, and their measurement scripts |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `flow/` | the controller's stock-flow settings, constraints, flow script and activity testbench |
 | `sizing/` | table generator and the sizing scripts of the blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the TIA core's layout script and the project's own rule check |
 | `tests/` | pytest tests, the controller's testbench, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, front-end, ADC, layout and crossings notes |
+| `doc/` | design review, design notes, front-end, ADC, layout, crossings and controller flow notes |
