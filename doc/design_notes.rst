@@ -10,6 +10,12 @@ Controller and simulation
   32-bit VPI word, so bits 32 to 52 of a single 53-bit output port were lost, and when they did change ngspice looped
   without end. The wrapper now splits the output vector into two ports. The SPICE node list is unchanged, because nodes are
   listed port by port from the highest bit down. ``tests/cases/cosim_bits.sp`` checks every bit group.
+- **A pore event can still load a wrong trim.** The logic bench around the model found no controller failure, but a
+  5 nA blockade over both zero readings of the gain step and neither code-32 reading loads TRIM 6 for 2 at typical
+  (11.17 Mohm), 3 for 0 at slow and 7 for 6 at fast, with CAL_FAIL low. The four readings are exactly those of a
+  channel with a smaller Rf, so no rule on one step can tell them apart. It is kept as a listed miss of the bench
+  (``doc/logic_bench.rst``). Comparing two whole gain steps would catch a blockade confined to one step, at 20 more
+  frames for every start-up.
 - **The whole-channel transient took about 150 time points per microsecond.** The comparator was clocked by the inverted
   CLK_SAR in every cycle, so it regenerated 50 times a frame although only 10 decisions are read, and it did so in the
   wait frames of the calibration too. At about 3 ms of device evaluation per Newton iteration this put a 2.3 ms run near

@@ -58,13 +58,15 @@ Findings of the first review
      - The closed loop is second order, so converting 36 us after the DAC moves reads the gain step 25 to 35% short and picks
        a wrong trim, and the baseline search stops at code 0 for baselines up to 6 nA.
      - A wait after every CODE or TRIM change, 4 frames for the largest step.
-     - ``tests/rtl`` (early reading caught by the lagging testbench channel), ``channel`` at every corner
+     - ``tests/rtl`` (early reading caught by the lagging testbench channel), ``logic`` (no conversion sooner than the
+       waits, around the model with its two poles), ``channel`` at every corner
    * - DR-7
      - high
      - Without the chopper clock the SAR sampled at one of five chopper phases, up to the triangle's peak (1.5 to 5 LSB).
      - CLK_CHOP into the controller, frames aligned to its rising edge, the top plate opening mid-way through a chopper half
        period on a CLK_SAR falling edge.
-     - ``tests/rtl`` (RST_N released at each of ten phases); ``orgel_pore:spec:model_agreement`` pending
+     - ``tests/rtl`` and ``logic`` (RST_N released at each of ten phases, the model's chopper triangle in the codes);
+       ``orgel_pore:spec:model_agreement`` pending
    * - DR-8
      - high
      - At ss, 0 C and 1.08 V both devices of a mid-rail transmission gate are in weak inversion. Small CH1 switches add
@@ -168,8 +170,8 @@ were rerun in short copies.
      - high
      - A 5 nA blockade over the code-32 conversion alone passes the drift check and loads TRIM 0 with CAL_FAIL low.
      - The gain step reads DAC 0, 32, 0, 32, and both pairs must agree within 2 codes.
-     - ``tests/rtl`` (one code-32 reading blocked: retried, correct trim). A pore blocked at both zero readings and open
-       at both code-32 readings reads as a smaller gain and stays a listed miss of the testbench.
+     - ``tests/rtl`` and ``logic`` (one code-32 reading blocked: retried, correct trim). A pore blocked at both zero
+       readings and open at both code-32 readings reads as a smaller gain and stays a listed miss of both testbenches.
    * - R1-4
      - high
      - At fast the rule picks the last trim code with 5% to spare, and a code-32 current 3% low finds no code. The 3-code

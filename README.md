@@ -31,7 +31,7 @@ delay tables that `sizing/tables.py` generates with ngspice.
 
 Figures from `signoff sim signoff/orgel_pore.toml BENCH`. The TIA core is drawn (`layout/tia_core.py`), and every row
 that uses it runs on its extraction (capacitance only). The other blocks are schematics with estimated wire loads, and
-the model is not built. The margin is the distance of the worst corner to the nearer limit.
+the model's own rows are pending. The controller's rows run on the model with a committed parameter file. The margin is the distance of the worst corner to the nearer limit.
 
 | row | limit | typical | slow | fast | margin | run |
 |---|---|---|---|---|---|---|
@@ -48,10 +48,16 @@ the model is not built. The margin is the distance of the worst corner to the ne
 | residual baseline (nA) | within +-0.5 | in the sign-off table | | | | `channel`, extracted TIA |
 | gain from codes (MOhm) | 5.5 to 9.5 | in the sign-off table | | | | `channel`, extracted TIA |
 | power (uW) | at most 120 | in the sign-off table | | | | `channel`, analog share plus the controller's Liberty estimate |
+| controller testbench failures, 1362 checks | 0 | 0 | | | 0 | `logic`, model with typical parameters and Rf and DAC variants |
+| controller unknown outputs after reset | 0 | 0 | | | 0 | `logic`, Icarus, every input X during reset |
 | controller routing violations | 0 | 0 | | | 0 | `flow`, routed controller |
 | controller setup slack (ns), slow and fast Liberty, 5% derate | at least 0 | | 292.44 | 296.84 | 292.44 | `flow`, routed and extracted |
 | controller hold slack (ns), the same | at least 0 | | 0.301 | 0.126 | 0.126 | `flow`, routed and extracted |
 | controller power (uW), typical Liberty | recorded | 14.2 | | | | `flow`, routed and extracted, own Icarus activity |
+
+The controller's self-checking testbench runs it inside the real-number model in Icarus, with a reset test that makes
+every input unknown during reset (`doc/logic_bench.rst`). A pore blockade over both zero readings of the gain step
+loads a wrong trim with CAL_FAIL low, and stays a listed miss of that testbench.
 
 The controller is taken through the kit's stock OpenROAD flow by `flow/run_flow.py` (`doc/controller_flow.rst`). Its
 slacks come from OpenSTA on the routed block at the slow and fast Liberty corners, not from the analog corners. The
@@ -162,11 +168,11 @@ Cycle k is k us after that edge.
 | folder | content |
 |---|---|
 | `analog/` | one subcircuit a file; `afe.spice` is the parent with the kit buffers, included by the decks |
-| `benches/` | ngspice decks, one for each bench of `signoff/orgel_pore.toml`, and their measurement scripts |
+| `benches/` | ngspice decks, one for each bench of `signoff/orgel_pore.toml`, their measurement scripts, and the controller's testbenches around the model |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `flow/` | the controller's stock-flow settings, constraints, flow script and activity testbench |
 | `sizing/` | table generator and the sizing scripts of the blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the TIA core's layout script and the project's own rule check |
 | `tests/` | pytest tests, the controller's testbench, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, front-end, ADC, layout, crossings and controller flow notes |
+| `doc/` | design review, design notes, front-end, ADC, layout, crossings, controller flow and controller testbench notes |
