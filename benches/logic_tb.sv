@@ -4,7 +4,7 @@
 module logic_tb;
 
   // CONTROLLER RULES
-  localparam int  SETTLE_FRAMES    = 4;
+  localparam int  SETTLE_FRAMES    = 12;   // the controller's default
   localparam int  ZERO_CONVERSIONS = 4;
   localparam int  WAIT_FRAMES      = 4;
   localparam int  STEP_WAIT_FRAMES = 2;

@@ -270,6 +270,15 @@ Other failures of this round
 - **tia_offset printed a negative Rf.** A fresh operating point at -4 nA failed in slow sample 17 and the deck
   referred the offset through -7.5 Mohm. Rf now comes from a DC sweep with a virtual-ground check.
 
+- **The first code-32 reading at slow was 20 codes low, and the gain step retried.** In CI's slow channel run the
+  readings were 497, 653, 497 and 673, so the two code-32 readings disagreed and the step repeated. The baseline DAC's
+  reference node IREF carries 12 pF for the loop's stability and is charged by the 20 nA reference at power-up, so
+  the DAC current takes about 800 us to settle at slow (a DAC-alone transient: 2.4% low at 600 us, 0.04% at 850 us;
+  typical and fast are within 0.1% by 800 us). With 4 settling frames the first code-32 conversion came at 711 us,
+  while the current was still rising. The controller now waits 12 frames after reset, so the gain step starts at
+  861 us. A start-up current into IREF was not tried, because IREF ends at 0.39 V at fast and 0.85 V at slow, and
+  no fixed clamp covers both.
+
 Operating points and crossings
 ------------------------------
 

@@ -3,7 +3,7 @@
 `default_nettype none
 
 module orgel_ctrl #(
-  parameter int SETTLE_FRAMES       = 4,
+  parameter int SETTLE_FRAMES       = 12,
   parameter int WAIT_FRAMES         = 4,
   parameter int STEP_WAIT_FRAMES    = 2,
   parameter int ZERO_CONVERSIONS    = 4,

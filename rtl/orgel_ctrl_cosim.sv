@@ -8,7 +8,7 @@
 //   actrl [din13 din12 ... din0] [dout52 dout51 ... dout0] ctrl_vlog
 //   .model ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/orgel_ctrl.vvp"] delay=1n
 module orgel_ctrl_cosim #(
-  parameter int SETTLE_FRAMES    = 4,
+  parameter int SETTLE_FRAMES    = 12,
   parameter int ZERO_CONVERSIONS = 4
 ) (
   input  wire [13:0]  din,

@@ -124,7 +124,7 @@ After CAL_FAIL the channel still converts with the TRIM and CODE that it had, so
 
 ### Calibration
 
-After RST_N rises the controller waits 4 frames and converts VCM four times; ZERO is the rounded mean. The gain step at
+After RST_N rises the controller waits 12 frames, for the baseline DAC's reference to start up, and converts VCM four times; ZERO is the rounded mean. The gain step at
 TRIM 0 converts with the DAC at 0, 32 (16 nA), 0 and 32, each after 4 frames of settling. Both zero readings and both code-32
 readings must agree within 2 codes, or the step repeats (three tries, then CAL_FAIL). TRIM is the smallest code whose Rf,
 Rseg x (7 + TRIM), is at least 7.5 Mohm. If none is, TRIM 7 is kept while it gives at least 5.5 Mohm, and CAL_FAIL is raised
@@ -136,7 +136,7 @@ of zero conversions, the window and the gain target are parameters of `rtl/orgel
 
 | parameter | value | meaning |
 |---|---|---|
-| SETTLE_FRAMES | 4 | frames after reset release before the first conversion |
+| SETTLE_FRAMES | 12 | frames after reset release before the first conversion; the DAC reference needs about 800 us from power-up at slow |
 | ZERO_CONVERSIONS | 4 | conversions of VCM averaged into ZERO |
 | WAIT_FRAMES | 4 | settling after each CODE change of the gain step and after the TRIM load |
 | STEP_WAIT_FRAMES | 2 | settling after each CODE step of the baseline search |
