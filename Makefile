@@ -2,7 +2,8 @@
 PYTHON ?= python3
 CONFIG := signoff/orgel_pore.toml
 
-.PHONY: all benches layout extracted layout-png tables test signoff channel bench offset-corners crossings op-points clean
+.PHONY: all benches layout extracted layout-png tables test signoff channel bench offset-corners crossings op-points \
+  model-temperature clean
 
 all: rtl benches layout extracted
 
@@ -77,6 +78,11 @@ crossings: all
 # Operating point of every tia_core device at the three corners, outside CI; kept in doc/frontend_notes.rst
 op-points: all
 	signoff sim $(CONFIG) tia_op --corner typical,slow,fast --schematic -j 2 --out build/signoff/tia_op
+
+# The model calibrated at each corner's temperature and read 25 K and 50 K away, outside CI; results are kept
+# in doc/model_notes.rst
+model-temperature: all
+	signoff sim $(CONFIG) model_temperature --corner typical,slow,fast --out build/signoff/model_temperature
 
 clean:
 	rm -rf build

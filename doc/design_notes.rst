@@ -303,3 +303,31 @@ Layout of the TIA core
   draws every size from the netlist. Its first rebuild left the small Cc unwired, because the plate tabs stood 8 um
   either side of the plate's middle. They now stand a quarter of the plate's width in on plates under 32 um, which
   leaves Cf and Cc as they were. The patched drawing matches its netlist, and ``tia_loop`` reads -16.8 degrees there.
+
+Real-number model and its bench
+-------------------------------
+
+- **The model missed the transistors' DC transfer by 3 LSB at slow.** With Rf taken from the slope at +-4 nA, the
+  model read 81 at +40 nA where the transistors read 84. At ss, 0 C and 1.08 V the TIA's output sits at 0.206 V
+  there, and the transfer bends by 1.8 mV at +40 nA and 0.7 mV at -40 nA, mostly as a square of the swing.
+  Typical and fast agreed to the code. The model now carries a quadratic and a cubic term in the output swing,
+  fitted at +-15 and +-35 nA, which the row does not compare, and the slow corner agrees to the code at all nine
+  points.
+- **The cap DAC's operating point failed with the top plate open.** To read each bit's share of the top plate, the
+  bench runs ``sar_cdac`` converting with TOP low, and the top plate then has no DC path. Every gmin and source step
+  failed and ngspice fell back on a transient operating point that did not finish in minutes. 10 Gohm from the top
+  plate to VCM gives it a path and is 20000 times the array's reactance at 100 kHz.
+- **The bit shares read the MSB 0.3 LSB light at 1 MHz.** The reference switches' resistance in series with the
+  bottom plates lowered the larger bits' shares. At 100 kHz the shares are binary to 1e-5.
+- **The closed-loop fit read f0 2 to 4% high.** The phase was taken relative to the 100 Hz point, which already lags
+  by about a degree. The reference is now the DC gain's sign alone, and the fit recovers f0 within 1% on a synthetic
+  second-order response (``tests/test_model.py``).
+- **The block deck took two minutes of processor time.** Every analysis followed an ``alterparam`` and a ``reset``,
+  which parses the extracted TIA and 1024 unit capacitors again. The controls are now plain sources that the control
+  block alters, the transfer runs at the chosen trim only, and the DAC's mismatch samples run on the DAC and its bias
+  alone. The whole ``model`` bench takes about 3 minutes of processor time at typical on a loaded machine.
+- **The SNDR stretch row reads 52.08 dB at slow.** Typical and fast read 56.69 and 56.27 dB. At ss, 0 C and 1.08 V
+  the -1 dBFS sine is 42 nA at trim 0 and takes TIA_OUT down to 0.18 V, where the transfer bends as above, and the
+  second harmonic (about 0.7 mV) sets the figure. Noise and an ideal quantiser alone allow 56.4 dB there. The bend
+  terms are fitted up to +-35 nA and extrapolated to 42 nA. No fix is made yet: the output stage would need more
+  headroom at the low supply. The row is a stretch row and stays listed in ``signoff/pending``.

@@ -40,8 +40,8 @@ Findings of the first review
      - medium
      - Weak-inversion unit sinks of 4 um2 give a 15-to-16 carry step of 0.98 nA at 3 sigma and a residual of -0.77 nA.
      - Unit sinks of at least 25 um2 (104 um2 since R1-4).
-     - Unit size in ``analog/baseline_dac.spice``; the 20-sample carry-step run feeds the model, pending as
-       ``orgel_pore:spec:baseline_residual``
+     - Unit size in ``analog/baseline_dac.spice``; the ``model`` bench's 20 mismatch samples of the DAC set the carry
+       step of the ``baseline_residual`` row at every corner
    * - DR-4
      - medium
      - The whole-channel transient takes 6 to 21 minutes for each corner.
@@ -63,7 +63,8 @@ Findings of the first review
      - Without the chopper clock the SAR sampled at one of five chopper phases, up to the triangle's peak (1.5 to 5 LSB).
      - CLK_CHOP into the controller, frames aligned to its rising edge, the top plate opening mid-way through a chopper half
        period on a CLK_SAR falling edge.
-     - ``tests/rtl`` (RST_N released at each of ten phases); ``orgel_pore:spec:model_agreement`` pending
+     - ``tests/rtl`` (RST_N released at each of ten phases); ``model`` (``model_agreement``, the sample taken at the
+       chopper triangle's mean crossing)
    * - DR-8
      - high
      - At ss, 0 C and 1.08 V both devices of a mid-rail transmission gate are in weak inversion. Small CH1 switches add
@@ -112,15 +113,14 @@ Cases of the second reading
      - medium
      - A start-up at 70 C followed by cooling to 0 C moves the trimmed Rf from 8.11 to 9.56 Mohm, above the 9.5 Mohm limit.
      - The datasheet asks for a new calibration through RST_N after any temperature change of 25 K. A model run that
-       calibrates at one temperature and measures 25 K away is planned.
-     - Not built: the model run is pending as ``orgel_pore:spec:baseline_residual``
+       calibrates at one temperature and measures 25 K and 50 K away shows the move.
+     - ``make model-temperature`` (model notes)
    * - R2-4
      - medium
      - With U = 2 codes a 3-sigma carry step of 0.69 nA and 200 uV of offset leave a residual of -0.53 nA.
      - U is 3 codes, which keeps the residual within about +-0.44 nA. R1-4 replaced U by a window of 3/5 of the measured
        DAC step with larger units.
-     - ``rtl/orgel_ctrl.sv``, ``tests/rtl``; the model run with the 3-sigma step is pending as
-       ``orgel_pore:spec:baseline_residual``
+     - ``rtl/orgel_ctrl.sv``, ``tests/rtl``; ``model`` (``baseline_residual``, offset and carry step at 3 sigma)
 
 Checked and found sound by the first review: the signs through the chain, the trim's reach at every crossing, the output span
 for +-40 nA, the gain step's span of 83 to 163 codes, kT/C, the cap DAC's MSB mismatch, a 2 fF unit at the MIM minimum,
@@ -247,5 +247,5 @@ widened by the errors of the decision. Figures in nA, at the lowest trimmed Rf o
 
 Added linearly the budget leaves 0.08 to 0.09 nA to the +-0.5 nA limit, and in quadrature 0.13 nA. The controller's
 testbench sweeps baselines from 0 to 15 nA in 0.25 nA steps at 7.2, 7.5 and 8.6 Mohm with 0.25 mVrms of comparator noise and
-a 0.61 nA carry step, and its worst residual is 0.365 nA. The model run of the residual row (pending as
-``orgel_pore:spec:baseline_residual``) is the check of this budget.
+a 0.61 nA carry step, and its worst residual is 0.365 nA. The ``model`` bench is the check of this budget with the
+simulated blocks: its worst residual is 0.276, 0.354 and 0.391 nA at typical, slow and fast (model notes).

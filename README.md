@@ -30,8 +30,9 @@ delay tables that `sizing/tables.py` generates with ngspice.
 ## Results
 
 Figures from `signoff sim signoff/orgel_pore.toml BENCH`. The TIA core is drawn (`layout/tia_core.py`), and every row
-that uses it runs on its extraction (capacitance only). The other blocks are schematics with estimated wire loads, and
-the model is not built. The margin is the distance of the worst corner to the nearer limit.
+that uses it runs on its extraction (capacitance only). The other blocks are schematics with estimated wire loads. The
+real-number model (`model/orgel_channel.sv`) takes its parameters from block simulations that its bench makes at the
+corner (`doc/model_notes.rst`). The margin is the distance of the worst corner to the nearer limit.
 
 | row | limit | typical | slow | fast | margin | run |
 |---|---|---|---|---|---|---|
@@ -46,6 +47,9 @@ the model is not built. The margin is the distance of the worst corner to the ne
 | ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | 0.20 to 1.20 | | 0.8 | `adc_dc`, schematic |
 | the same at ss, 0 C and 1.32 V (LSB) | within +-2 | | 0.20 (no mismatch) | | 1.8 | `adc_dc --at vdd=1.32`, schematic |
 | residual baseline (nA) | within +-0.5 | in the sign-off table | | | | `channel`, extracted TIA |
+| residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA) | within +-0.5 | 0.276 | 0.354 | 0.391 | 0.109 | `model`, model |
+| model against transistors, DC transfer at +-40 nA (LSB) | within +-2 | 0 | 0 | 1 | 1 | `model`, model and extracted TIA |
+| SNDR, 200 Hz at -1 dBFS (dB), stretch | at least 55 | 56.69 | 52.08 | 56.27 | -2.92 | `model_sndr`, model, noise from .noise |
 | gain from codes (MOhm) | 5.5 to 9.5 | in the sign-off table | | | | `channel`, extracted TIA |
 | power (uW) | at most 120 | analog share only | | | | `channel`; the controller's share is not measured yet |
 The offset row holds by 0.6 uV on the extraction: the layout adds about +89 uV, because the chopper phases couple
@@ -76,7 +80,8 @@ make test         # installs the Python requirements, builds, and runs the tests
 ```
 
 `make bench NAME=tia_loop CORNER=slow` runs one bench at one corner, `make offset-corners` runs the offset samples at
-slow and fast outside CI, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it needs, builds, runs the tests and
+slow and fast outside CI, `make model-temperature` runs the model calibrated at one temperature and read 25 K and 50 K
+away, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it needs, builds, runs the tests and
 the sign-off, prints `signoff/pending` and the processor time of every bench run with their sum (the budget is
 200 CPU-minutes in all and 60 minutes a run).
 
@@ -149,6 +154,7 @@ Cycle k is k us after that edge.
 | `analog/` | one subcircuit a file; `afe.spice` is the parent with the kit buffers, included by the decks |
 | `benches/` | ngspice decks, one for each bench of `signoff/orgel_pore.toml`, and their measurement scripts |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `model/` | the real-number model of the channel and its Icarus testbenches |
 | `sizing/` | table generator and the sizing scripts of the blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the TIA core's layout script and the project's own rule check |
