@@ -55,9 +55,9 @@ module orgel_channel #(
   real comparator_offset, comparator_noise, sampling_noise;
 
   // TIA state: the selected tap, the settled level, the output and its slope
-  int  tap_index;
-  real target, level, slope;
-  real settled_at;
+  int  tap_index = 0;
+  real target = 0.0, level = 0.0, slope = 0.0;
+  real settled_at = 0.0;
 
   initial begin
     names[0]  = "vdd";                  names[1]  = "tia_offset_v";
@@ -227,15 +227,6 @@ module orgel_channel #(
     if (target < 0.0) target = 0.0;
     if (target > vdd) target = vdd;
   endtask
-
-  initial begin
-    tap_index  = 0;
-    level      = 0.0;
-    target     = 0.0;
-    slope      = 0.0;
-    settled_at = 0.0;
-    DAC_CURRENT = 0.0;
-  end
 
   always @(tap or CODE or PORE_CURRENT or PORE_CONDUCTANCE) if (loaded) retarget();
 
