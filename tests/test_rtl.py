@@ -51,8 +51,9 @@ def run_smoke_deck(folder, wrapper_text=None):
         wrapper.write_text(wrapper_text)
     image = folder / "build" / "rtl" / "orgel_ctrl.vvp"
     image.parent.mkdir(parents=True, exist_ok=True)
-    build = run([tool("iverilog"), "-g2012", "-Wall", "-s", "orgel_ctrl_cosim", "-o", str(image),
-                 str(CONTROLLER), str(wrapper)], ROOT, 120)
+    # The deck's check points and COMP pattern are timed for four settling frames
+    build = run([tool("iverilog"), "-g2012", "-Wall", "-s", "orgel_ctrl_cosim", "-P", "orgel_ctrl_cosim.SETTLE_FRAMES=4",
+                 "-o", str(image), str(CONTROLLER), str(wrapper)], ROOT, 120)
     assert build.returncode == 0, build.stdout + build.stderr
     return run([tool("ngspice"), "-b", str(SMOKE_DECK)], folder, 120)
 
