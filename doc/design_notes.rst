@@ -360,6 +360,13 @@ What each change bought:
    * - clocks as smooth tanh edges of about 1 ns, with no breakpoints
      - the channel's first 60 us
      - 6,582 points, 2,462 rejected and 35,174 iterations, 178 CPU-s against 131; not kept
+   * - reltol 1e-3 in the channel deck instead of the configuration's 1e-4
+     - the channel's first 60 us
+     - 3,554 points, 593 rejected and 13,306 iterations, 67 CPU-s against 131; kept for the channel alone, after whole
+       runs at the three corners (below)
+   * - vntol 1e-5 and abstol 1e-11
+     - the channel's first 60 us
+     - 6,078 points and 114 CPU-s against 131; not kept
 
 The merged fingers are exact for every nominal run, because equal devices on the same four nets carry equal currents
 and charges. In a mismatch sample a merged instance draws one deviation of each kind. The kit scales its threshold
