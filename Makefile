@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/orgel_pore.toml
 
 .PHONY: all benches layout extracted layout-png tables test signoff channel bench offset-corners crossings op-points \
-  model-temperature clean
+  model-temperature plots clean
 
 all: rtl benches layout extracted
 
@@ -101,6 +101,12 @@ op-points: all
 # in doc/model_notes.rst
 model-temperature: all
 	signoff sim $(CONFIG) model_temperature --corner typical,slow,fast --out build/signoff/model_temperature
+
+# Datasheet plots from a sign-off output folder; each rerun deck runs single-threaded, a few CPU-minutes in all
+SIGNOFF_OUT ?= build/signoff/orgel_pore/spec
+
+plots:
+	$(PYTHON) doc/plots.py $(SIGNOFF_OUT) $(PLOT_ARGS)
 
 clean:
 	rm -rf build

@@ -29,7 +29,8 @@ delay tables that `sizing/tables.py` generates with ngspice.
 
 ## Results
 
-Figures from `signoff sim signoff/orgel_pore.toml BENCH`. The TIA core is drawn (`layout/tia_core.py`), and every row
+Figures from `signoff sim signoff/orgel_pore.toml BENCH` and from the CI run of 9f0d27b, as listed in the datasheet
+(`doc/datasheet.rst`), which also holds the plots that `make plots` makes from a sign-off output folder. The TIA core is drawn (`layout/tia_core.py`), and every row
 that uses it runs on its extraction (capacitance only). The other blocks are schematics with estimated wire loads. The
 real-number model (`model/orgel_channel.sv`) takes its parameters from block simulations that its bench makes at the
 corner (`doc/model_notes.rst`), and the controller's rows run on the model with a committed typical parameter file.
@@ -47,12 +48,12 @@ The margin is the distance of the worst corner to the nearer limit.
 | offset (uV), 20 mismatch samples | within +-200 | -124.2 to 167.9 (mean 8.6) | | | 32.1 | `tia_offset`, extracted TIA with merged fingers, typical corner |
 | ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | 0.20 to 1.20 | | 0.8 | `adc_dc`, schematic |
 | the same at ss, 0 C and 1.32 V (LSB) | within +-2 | | 0.20 (no mismatch) | | 1.8 | `adc_dc --at vdd=1.32`, schematic |
-| residual baseline (nA) | within +-0.5 | in the sign-off table | | | | `channel`, extracted TIA |
+| residual baseline (nA) | within +-0.5 | not measured | | | | `channel`, extracted TIA; the CI run of 9f0d27b stopped after the +40 nA step |
 | residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA) | within +-0.5 | 0.276 | 0.354 | 0.391 | 0.109 | `model`, model |
 | model against transistors, DC transfer at +-40 nA (LSB) | within +-2 | 0 | 0 | 1 | 1 | `model`, model and extracted TIA |
 | SNDR, 200 Hz at -1 dBFS (dB), stretch | at least 55 | 56.69 | 52.08 | 56.27 | -2.92 | `model_sndr`, model, noise from .noise |
-| gain from codes (MOhm) | 5.5 to 9.5 | in the sign-off table | | | | `channel`, extracted TIA |
-| power (uW) | at most 120 | in the sign-off table | | | | `channel`, analog share plus the controller's Liberty estimate |
+| gain from codes (MOhm) | 5.5 to 9.5 | not measured | not measured | not measured | | `channel`, extracted TIA; in the CI run of 9f0d27b typical and slow stopped before the -40 nA step and fast had not finished |
+| power (uW) | at most 120 | not measured (analog share 4.70) | | | | `channel`, analog share plus the controller's Liberty estimate; analog share from the CI run of 9f0d27b |
 | controller testbench failures, 1362 checks | 0 | 0 | | | 0 | `logic`, model with typical parameters and Rf and DAC variants |
 | controller unknown outputs after reset | 0 | 0 | | | 0 | `logic`, Icarus, every input X during reset |
 | controller routing violations | 0 | 0 | | | 0 | `flow`, routed controller |
@@ -182,4 +183,4 @@ Cycle k is k us after that edge.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the TIA core's layout script and the project's own rule check |
 | `tests/` | pytest tests, the controller's testbench, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, front-end, ADC, layout, crossings, controller flow and controller testbench notes |
+| `doc/` | datasheet with its plots and their script, design review, design notes, front-end, ADC, layout, crossings, controller flow and controller testbench notes |
