@@ -67,6 +67,9 @@ xafe in tia_out vcm vrefp vrefn ibias clk_sar clk_chop
 * ngspice cuts trtol to 1 whenever XSPICE devices are present, and this bench keeps it there: with a looser
 * tolerance a settled latch can flip within one step after a clock edge (SAR ADC notes).
 .options xtrtol=1
+* reltol 1e-3 halves the time points and iterations of the configuration's 1e-4 (design notes, processor time),
+* with the same calibration codes within one LSB.
+.options reltol=1e-3
 
 * The timer ends the run once the -40 nA step has been converted; 3.2 ms leaves room for one gain retry.
 .tran 0.2u 3.2m

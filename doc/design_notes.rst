@@ -232,6 +232,15 @@ not kept: the first moved codes and the second still stopped once. The comparato
 so it runs at the analog tolerance of 7 and still shows the gate-current overflow with equal inputs; no bench runs
 that way.
 
+Whole-channel runs of this round still stop. In CI's run of the guarded, merged-finger core (reltol 1e-4, four
+settling frames) the typical channel stopped at 2409.01 us, after CAL_DONE at 2061.5 us and inside the +40 nA step,
+and the slow one at 1958.03 us, in the third gain-step try. The fast one ran to its end (gain 7.568 Mohm, residual
+0 nA, trim 6, one try). With twelve settling frames and reltol 1e-3, the present deck, typical stops at 2207.02 us in the baseline search
+and slow at 1603.01 us in the gain step, whose first code-32 reading (672) now equals the later ones. Fast runs to its
+end (TRIM 6, CODE 3, 7.58 Mohm from its codes, residual 0) but logs a 35 ps Icarus time reversal at 1351.5 us.
+Every stop lies 10 to 30 ns after the comparator's clock rose, in a decision, as before. With the channel's three
+corners at 70 to 100 CPU-minutes each, no further circuit change could be judged in this round.
+
 Other failures of this round
 ----------------------------
 
@@ -362,8 +371,11 @@ What each change bought:
      - 6,582 points, 2,462 rejected and 35,174 iterations, 178 CPU-s against 131; not kept
    * - reltol 1e-3 in the channel deck instead of the configuration's 1e-4
      - the channel's first 60 us
-     - 3,554 points, 593 rejected and 13,306 iterations, 67 CPU-s against 131; kept for the channel alone, after whole
-       runs at the three corners (below)
+     - 3,554 points, 593 rejected and 13,306 iterations, 67 CPU-s against 131. A whole typical run read every
+       calibration code within one LSB of CI's run at 1e-4 and reached 2.2 ms in 36 CPU-minutes, where the run at
+       1e-4 took 94 for 2.4 ms. Kept for the channel alone, so that CI ends within its time. Two of the three whole
+       runs log a time reversal of 20 to 35 ps in ngspice's Icarus bridge, which none of CI's runs at 1e-4 showed,
+       and signoff takes no figure from such a run
    * - vntol 1e-5 and abstol 1e-11
      - the channel's first 60 us
      - 6,078 points and 114 CPU-s against 131; not kept

@@ -154,8 +154,9 @@ were rerun in short copies.
        circuit. Both benches are back at 1. The comparator-alone deck with equal inputs (no XSPICE device, tolerance
        7) also showed a gate-current overflow of PSP 103.6; latch, tail and isolating inverters at 0.26 um cut it more
        than tenfold at slow. A hold without an SR latch and isolating resistors were tried and not kept.
-     - ``adc_dc`` at slow: all 20 samples run to the end (0.20 to 1.20 LSB, scratch copies of the deck); ``channel``
-       at the three corners (see the review table's status in ``signoff/pending``)
+     - ``adc_dc`` at slow: all 20 samples run to the end (0.20 to 1.20 LSB, CI). ``channel``: still open. The
+       typical and slow runs stop 10 to 30 ns into a comparator decision (2207 us and 1603 us), and only fast runs
+       to its end (``signoff/pending``, design notes)
    * - R1-2
      - medium
      - adc_dc clocks the comparator 50 times a frame without afe's gated clock, and prints -2046 built from placeholders

@@ -48,12 +48,12 @@ The margin is the distance of the worst corner to the nearer limit.
 | offset (uV), 20 mismatch samples | within +-200 | -124.2 to 167.9 (mean 8.6) | | | 32.1 | `tia_offset`, extracted TIA with merged fingers, typical corner |
 | ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | 0.20 to 1.20 | | 0.8 | `adc_dc`, schematic |
 | the same at ss, 0 C and 1.32 V (LSB) | within +-2 | | 0.20 (no mismatch) | | 1.8 | `adc_dc --at vdd=1.32`, schematic |
-| residual baseline (nA) | within +-0.5 | not measured | | | | `channel`, extracted TIA; the CI run of 9f0d27b stopped after the +40 nA step |
+| residual baseline (nA) | within +-0.5 | not measured | | | | `channel`, extracted TIA; the typical run stops in a comparator decision (`signoff/pending`) |
 | residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA) | within +-0.5 | 0.276 | 0.354 | 0.391 | 0.109 | `model`, model |
 | model against transistors, DC transfer at +-40 nA (LSB) | within +-2 | 0 | 0 | 1 | 1 | `model`, model and extracted TIA |
 | SNDR, 200 Hz at -1 dBFS (dB), stretch | at least 55 | 56.69 | 52.08 | 56.27 | -2.92 | `model_sndr`, model, noise from .noise |
-| gain from codes (MOhm) | 5.5 to 9.5 | not measured | not measured | not measured | | `channel`, extracted TIA; in the CI run of 9f0d27b typical and slow stopped before the -40 nA step and fast had not finished |
-| power (uW) | at most 120 | not measured (analog share 4.70) | | | | `channel`, analog share plus the controller's Liberty estimate; analog share from the CI run of 9f0d27b |
+| gain from codes (MOhm) | 5.5 to 9.5 | not measured | not measured | not measured (7.58 from the run's codes) | | `channel`, extracted TIA; typical and slow stop in a comparator decision, and the fast run logs an Icarus time reversal (`signoff/pending`) |
+| power (uW) | at most 120 | not measured (analog share 4.70) | | | | `channel`, analog share plus the controller's Liberty estimate; analog share from CI's run of 9f0d27b, whose typical channel reached its first step |
 | controller testbench failures, 1362 checks | 0 | 0 | | | 0 | `logic`, model with typical parameters and Rf and DAC variants |
 | controller unknown outputs after reset | 0 | 0 | | | 0 | `logic`, Icarus, every input X during reset |
 | controller routing violations | 0 | 0 | | | 0 | `flow`, routed controller |
