@@ -213,13 +213,14 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      -
      - not measured
      -
-     - ``channel``, extracted TIA; the CI run of 9f0d27b stopped after the +40 nA step (below)
+     - ``channel``, extracted TIA; the typical run stops in a comparator decision at 2207 us (``signoff/pending``)
    * - gain from codes, whole channel (MOhm)
      - 5.5 to 9.5
      - not measured
      - not measured
-     - not measured
-     - ``channel``, extracted TIA; in the CI run of 9f0d27b typical and slow stopped before the -40 nA step and fast had not finished
+     - not measured (7.58 from the run's codes)
+     - ``channel``, extracted TIA; typical and slow stop in a comparator decision, and the fast run logs an Icarus
+       time reversal, so signoff takes no figure (``signoff/pending``)
    * - power (uW)
      - at most 120
      -
@@ -445,10 +446,12 @@ What is not met
      - -345.8 to 107.5 uV, six of 20 samples outside (``tia_offset``, schematic, front-end notes)
    * - whole-channel residual, gain and power
      - rows of the specification
-     - not measured, the channel runs of the CI run of 9f0d27b stopped with "timestep too small"
+     - not measured: typical and slow stop with "timestep too small" in a comparator decision (2207 and 1603 us),
+       and the fast run, which calibrates to TRIM 6 and reads 7.58 Mohm from its codes, logs an Icarus time reversal
    * - processor time of CI
      - 200 CPU-minutes in all, 60 a run
-     - every channel run takes more than 60 CPU-minutes (5666 s at typical in the CI run of 9f0d27b)
+     - the channel takes 36 to 50 CPU-minutes a corner at reltol 1e-3 (94 to 102 at 1e-4 in the CI run of
+       9f0d27b), and the sum of all runs exceeds 200 CPU-minutes
 
 Plots
 -----
