@@ -421,6 +421,11 @@ Controller through the stock flow, and its power
 Real-number model and its bench
 -------------------------------
 
+- **The planted DAC fault gave no figure at slow, so CI did not count it as caught.** With bits 4 and 5 swapped the
+  code-32 step reads 8 nA and the rule picks trim 6 (15.2 Mohm) at slow, where the +-40 nA transfer and the +-35 nA
+  bend points drive the TIA off its virtual ground. The bench refused those sweeps as it refuses a measuring point,
+  and the model run ended without a figure. Sweeps at the chosen trim are now noted and compared with the model
+  instead, as the circuit's own transfer. Taps, DAC bits and offsets are still refused off the virtual ground.
 - **The model missed the transistors' DC transfer by 3 LSB at slow.** With Rf taken from the slope at +-4 nA, the
   model read 81 at +40 nA where the transistors read 84. At ss, 0 C and 1.08 V the TIA's output sits at 0.206 V
   there, and the transfer bends by 1.8 mV at +40 nA and 0.7 mV at -40 nA, mostly as a square of the swing.
