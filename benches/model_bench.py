@@ -6,6 +6,7 @@ import cmath
 import math
 import os
 import re
+import resource
 import shutil
 import statistics
 import subprocess
@@ -727,7 +728,11 @@ def main(argv=None):
         for tool in ("ngspice", "iverilog", "vvp"):
             if not shutil.which(tool):
                 raise BenchError(f"{tool} is not on PATH")
-        return {"model": model_command, "sndr": sndr_command, "temperature": temperature_command}[args.run](env)
+        status = {"model": model_command, "sndr": sndr_command, "temperature": temperature_command}[args.run](env)
+        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        used = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        print(f"cpu_seconds = {used:.1f}")
+        return status
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1

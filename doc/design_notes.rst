@@ -391,6 +391,11 @@ The 150 us copies ran beside other jobs, so their seconds compare only roughly; 
 counts are exact.
 
 
+CI's run of 867d042 (reltol 1e-3 in the channel, merged fingers) printed 183.9 CPU-minutes for every bench but the
+model benches, which printed no processor time then and take about 12 more. The channel took 103 CPU-minutes for its
+three corners (51.8 for fast, the longest run), adc_dc 48 for its 21 runs and tia_offset 20. The whole CI took 66
+minutes on 8 cores.
+
 Controller through the stock flow, and its power
 ------------------------------------------------
 
