@@ -390,7 +390,6 @@ to 167.9 uV (mean 8.6 uV, sigma 73.8 uV) on the merged netlist, where a copy on 
 The 150 us copies ran beside other jobs, so their seconds compare only roughly; the point and iteration
 counts are exact.
 
-
 CI's run of 867d042 (reltol 1e-3 in the channel, merged fingers) printed 183.9 CPU-minutes for every bench but the
 model benches, which printed no processor time then and take about 12 more. The channel took 103 CPU-minutes for its
 three corners (51.8 for fast, the longest run), adc_dc 48 for its 21 runs and tia_offset 20. The whole CI took 66
