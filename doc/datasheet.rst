@@ -204,9 +204,9 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - ``model``, model and extracted TIA (model notes)
    * - SNDR, 200 Hz at -1 dBFS (dB), stretch
      - at least 55
-     - 52.08 (slow)
-     - 56.69
-     - 56.69
+     - 52.03 (slow)
+     - 56.61
+     - 56.61
      - ``model_sndr``, model, noise from .noise
    * - residual baseline, whole channel (nA)
      - within +-0.5
@@ -434,7 +434,7 @@ What is not met
      - Best figure and run
    * - SNDR, 200 Hz at -1 dBFS, stretch
      - at least 55 dB
-     - 56.69 dB at typical, 52.08 dB at slow, where the transfer bends near the low rail (``model_sndr``, model)
+     - 56.61 dB at typical, 52.03 dB at slow, where the transfer bends near the low rail (``model_sndr``, model, CI's run of 867d042)
    * - noise at DAC code 30
      - aim 5 pArms
      - 6.46 pArms at fast, 7.07 at slow (``tia_noise``, extracted TIA)

@@ -51,7 +51,7 @@ The margin is the distance of the worst corner to the nearer limit.
 | residual baseline (nA) | within +-0.5 | not measured | | | | `channel`, extracted TIA; the typical run stops in a comparator decision (`signoff/pending`) |
 | residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA) | within +-0.5 | 0.276 | 0.354 | 0.391 | 0.109 | `model`, model |
 | model against transistors, DC transfer at +-40 nA (LSB) | within +-2 | 0 | 0 | 1 | 1 | `model`, model and extracted TIA |
-| SNDR, 200 Hz at -1 dBFS (dB), stretch | at least 55 | 56.69 | 52.08 | 56.27 | -2.92 | `model_sndr`, model, noise from .noise |
+| SNDR, 200 Hz at -1 dBFS (dB), stretch | at least 55 | 56.61 | 52.03 | 56.30 | -2.97 | `model_sndr`, model, noise from .noise, CI's run of 867d042 |
 | gain from codes (MOhm) | 5.5 to 9.5 | not measured | not measured | not measured (7.58 from the run's codes) | | `channel`, extracted TIA; typical and slow stop in a comparator decision, and the fast run logs an Icarus time reversal (`signoff/pending`) |
 | power (uW) | at most 120 | not measured (analog share 4.70) | | | | `channel`, analog share plus the controller's Liberty estimate; analog share from CI's run of 9f0d27b, whose typical channel reached its first step |
 | controller testbench failures, 1362 checks | 0 | 0 | | | 0 | `logic`, model with typical parameters and Rf and DAC variants |
