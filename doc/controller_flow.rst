@@ -125,8 +125,9 @@ analog share, node, netlist, model or tool fails the post step.
 Results
 -------
 
-The run of record is ``signoff sim signoff/orgel_pore.toml flow --corner typical`` on this configuration (2,537 cells
-after routing, 167 flip-flops, 53 clock buffers). Its figures come from the routed block with its OpenRCX extraction.
+The slacks below are the flow bench's in CI's run of 867d042. The cell counts (2,537 cells after routing, 167
+flip-flops, 53 clock buffers) come from ``signoff sim signoff/orgel_pore.toml flow --corner typical`` before the
+controller's settling wait went from 4 to 12 frames. Its figures come from the routed block with its OpenRCX extraction.
 
 .. list-table::
    :header-rows: 1
@@ -142,14 +143,14 @@ after routing, 167 flip-flops, 53 clock buffers). Its figures come from the rout
      - 0
      - 0
    * - Setup slack (ns)
-     - 292.44
-     - 296.84
-     - 292.44
+     - 292.63
+     - 296.93
+     - 292.63
      - at least 0
    * - Hold slack (ns)
      - 0.301
-     - 0.126
-     - 0.126
+     - 0.127
+     - 0.127
      - at least 0
    * - Power at typical (uW)
      -

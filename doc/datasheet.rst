@@ -247,13 +247,13 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - ``flow``, routed controller
    * - controller setup slack, 5% derate (ns)
      - at least 0
-     - 292.44 (slow Liberty)
+     - 292.63 (slow Liberty)
      -
-     - 296.84 (fast Liberty)
+     - 296.93 (fast Liberty)
      - ``flow``, routed and extracted
    * - controller hold slack, 5% derate (ns)
      - at least 0
-     - 0.126 (fast Liberty)
+     - 0.127 (fast Liberty)
      -
      - 0.301 (slow Liberty)
      - ``flow``, routed and extracted

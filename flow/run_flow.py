@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "orgel_ctrl.sdc"
 ACTIVITY_TB = ROOT / "flow" / "activity_tb.sv"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import controller_power  # noqa: E402
 DESIGN = "orgel_ctrl"
 PLATFORM = "ihp-sg13g2"
 THREADS = 2
@@ -90,22 +93,11 @@ def worst_slacks(text):
 
 
 def total_power_w(text):
-    """Total power in W from an OpenSTA report_power table, refusing a run with unannotated pins."""
-    unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.M)
-    if not unannotated:
-        raise FlowError("the power log has no activity annotation report")
-    if int(unannotated[-1]) != 0:
-        raise FlowError(f"{unannotated[-1]} pins have no activity from the simulation")
-    totals = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$", text, re.M)
-    if len(totals) != 1:
-        raise FlowError(f"the power log has {len(totals)} total lines, not one")
+    """Total power in W from OpenSTA's report, read as the channel bench reads it."""
     try:
-        power = float(totals[0][3])
-    except ValueError:
-        raise FlowError(f"the power total {totals[0][3]!r} is not a number") from None
-    if not power > 0:
-        raise FlowError(f"the power total is {power}")
-    return power
+        return controller_power.total_power_w(text)
+    except controller_power.PowerError as error:
+        raise FlowError(str(error)) from None
 
 
 # STEPS

@@ -112,7 +112,7 @@ def test_power_total_is_read():
 
 
 @pytest.mark.parametrize("text, message", [
-    (POWER.replace("unannotated     0", "unannotated   310"), "310 pins have no activity"),
+    (POWER.replace("unannotated     0", "unannotated   310"), "left 310 without"),
     (POWER.replace("unannotated     0\n", ""), "no activity annotation"),
     (POWER.replace("2.15e-05 100.0%", "0.00e+00 100.0%"), "total is 0"),
     (POWER.replace("Total ", "Sum   "), "0 total lines"),

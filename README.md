@@ -29,7 +29,8 @@ delay tables that `sizing/tables.py` generates with ngspice.
 
 ## Results
 
-Figures from `signoff sim signoff/orgel_pore.toml BENCH` and from the CI run of 9f0d27b, as listed in the datasheet
+Figures from CI's run of 867d042 unless a row names another run (CI's run of 9f0d27b gave the same TIA, DAC and ADC
+figures), as listed in the datasheet
 (`doc/datasheet.rst`), which also holds the plots that `make plots` makes from a sign-off output folder. The TIA core is drawn (`layout/tia_core.py`), and every row
 that uses it runs on its extraction (capacitance only). The other blocks are schematics with estimated wire loads. The
 real-number model (`model/orgel_channel.sv`) takes its parameters from block simulations that its bench makes at the
@@ -57,8 +58,8 @@ The margin is the distance of the worst corner to the nearer limit.
 | controller testbench failures, 1362 checks | 0 | 0 | | | 0 | `logic`, model with typical parameters and Rf and DAC variants |
 | controller unknown outputs after reset | 0 | 0 | | | 0 | `logic`, Icarus, every input X during reset |
 | controller routing violations | 0 | 0 | | | 0 | `flow`, routed controller |
-| controller setup slack (ns), slow and fast Liberty, 5% derate | at least 0 | | 292.44 | 296.84 | 292.44 | `flow`, routed and extracted |
-| controller hold slack (ns), the same | at least 0 | | 0.301 | 0.126 | 0.126 | `flow`, routed and extracted |
+| controller setup slack (ns), slow and fast Liberty, 5% derate | at least 0 | | 292.63 | 296.93 | 292.63 | `flow`, routed and extracted, CI's run of 867d042 |
+| controller hold slack (ns), the same | at least 0 | | 0.301 | 0.127 | 0.127 | `flow`, routed and extracted, CI's run of 867d042 |
 | controller power (uW), typical Liberty | recorded | 14.2 | | | | `flow`, routed and extracted, own Icarus activity |
 
 The controller's self-checking testbench runs it inside the real-number model in Icarus, with a reset test that makes
