@@ -288,6 +288,12 @@ Other failures of this round
   861 us. A start-up current into IREF was not tried, because IREF ends at 0.39 V at fast and 0.85 V at slow, and
   no fixed clamp covers both.
 
+- **The bit-order smoke deck failed once the controller waited 12 frames.** Its check points and COMP pattern are
+  timed for four settling frames. Its test and ``make rtl-test`` now build it an image of its own with
+  SETTLE_FRAMES = 4, and the deck is unchanged.
+- **CI's timing table failed on the model benches.** ``model`` and ``model_sndr`` printed no processor time, so
+  ``benches/run_times.py`` refused the run. Both now print cpu_seconds from their own and their children's usage.
+
 Operating points and crossings
 ------------------------------
 
