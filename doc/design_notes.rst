@@ -232,7 +232,7 @@ not kept: the first moved codes and the second still stopped once. The comparato
 so it runs at the analog tolerance of 7 and still shows the gate-current overflow with equal inputs; no bench runs
 that way.
 
-Whole-channel runs of this round still stop. In CI's run of the guarded, merged-finger core (reltol 1e-4, four
+Whole-channel runs of this round still stop. In CI's run of 9f0d27b, the guarded, merged-finger core (reltol 1e-4, four
 settling frames) the typical channel stopped at 2409.01 us, after CAL_DONE at 2061.5 us and inside the +40 nA step,
 and the slow one at 1958.03 us, in the third gain-step try. The fast one ran to its end (gain 7.568 Mohm, residual
 0 nA, trim 6, one try). With twelve settling frames and reltol 1e-3, the present deck, typical stops at 2207.02 us in the baseline search
@@ -378,7 +378,7 @@ What each change bought:
    * - reltol 1e-3 in the channel deck instead of the configuration's 1e-4
      - the channel's first 60 us
      - 3,554 points, 593 rejected and 13,306 iterations, 67 CPU-s against 131. A whole typical run read every
-       calibration code within one LSB of CI's run at 1e-4 and reached 2.2 ms in 36 CPU-minutes, where the run at
+       calibration code within one LSB of CI's run of 9f0d27b at 1e-4 and reached 2.2 ms in 36 CPU-minutes, where the run at
        1e-4 took 94 for 2.4 ms. Kept for the channel alone, so that CI ends within its time. Two of the three whole
        runs log a time reversal of 20 to 35 ps in ngspice's Icarus bridge, which none of CI's runs at 1e-4 showed,
        and signoff takes no figure from such a run
@@ -390,7 +390,7 @@ The merged fingers are exact for every nominal run, because equal devices on the
 and charges. In a mismatch sample a merged instance draws one deviation of each kind. The kit scales its threshold
 and mobility terms by 1/sqrt(m), as the fingers' average would, but not its width and length terms (4 nm and 2 nm),
 so the merged netlist overstates the width mismatch of narrow fingers by up to sqrt(m). That matters for xm6 and
-xm9, whose fingers are 0.15 um wide in groups of 17 to 20. The 20 typical offset samples of CI's run read -124.2
+xm9, whose fingers are 0.15 um wide in groups of 17 to 20. The 20 typical offset samples of CI's runs of 9f0d27b and 867d042 read -124.2
 to 167.9 uV (mean 8.6 uV, sigma 73.8 uV) on the merged netlist, where a copy on Magic's netlist read -39.1 to
 125.2 uV (mean 45.7 uV, sigma 51.1 uV). The row holds on both, and the merged netlist is the harder of the two.
 The 150 us copies ran beside other jobs, so their seconds compare only roughly; the point and iteration

@@ -188,7 +188,7 @@ were rerun in short copies.
        unequally into g1 and g2.
      - ``tia_offset`` at typical, 20 samples on the schematic: -43 to 83 uV, mean 9.6 uV. Slow: -44 to 115 uV, mean
        23 uV. Fast: -346 to 108 uV, six samples outside +-200 uV (``make offset-corners``, recorded in the front-end
-       notes). On the extracted core with its clock guard (CI): -124.2 to 167.9 uV, mean 8.6 uV
+       notes). On the extracted core with its clock guard (CI's runs of 9f0d27b and 867d042): -124.2 to 167.9 uV, mean 8.6 uV
    * - R1-6
      - medium
      - The noise at DAC code 30 reads 8.5 to 9.1 pArms where shot noise of 15 nA gives 3.1.

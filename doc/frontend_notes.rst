@@ -233,7 +233,7 @@ operating point) gives 5.31 uVrms over 10 Hz to 2 kHz, as sqrt(4 k T R B) does, 
      - 22.8, 36.7
      - -119.7, 122.7
 
-.. list-table:: Results, TIA core extracted (capacitance only, parallel fingers merged), nominal unless stated; CI's run
+.. list-table:: Results, TIA core extracted (capacitance only, parallel fingers merged), nominal unless stated; CI's runs of 9f0d27b and 867d042
    :header-rows: 1
 
    * - figure
