@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/orgel_pore.toml
 
 .PHONY: all benches layout extracted layout-png tables test signoff channel bench offset-corners crossings op-points \
-  model-temperature plots clean
+  model-temperature comparator-stops plots clean
 
 all: rtl benches layout extracted
 
@@ -101,6 +101,12 @@ op-points: all
 # in doc/model_notes.rst
 model-temperature: all
 	signoff sim $(CONFIG) model_temperature --corner typical,slow,fast --out build/signoff/model_temperature
+
+# Comparator decisions that stop the transient, 16 mismatch seeds of 500 decisions at typical and slow, with equal
+# and swept inputs, outside CI (about 100 CPU-minutes); results are kept in doc/design_notes.rst
+comparator-stops: all
+	for corner in typical slow; do for input in equal sweep; do \
+	  $(PYTHON) benches/comparator_stops.py --corner $$corner --input $$input --jobs $(or $(JOBS),4) || exit 1; done; done
 
 # Datasheet plots from a sign-off output folder; each rerun deck runs single-threaded, a few CPU-minutes in all
 SIGNOFF_OUT ?= build/signoff/orgel_pore/spec

@@ -23,13 +23,29 @@ XCP dp VSS cap_cmim w=15.5u l=15.5u mm_ok=1
 XCN dn VSS cap_cmim w=15.5u l=15.5u mm_ok=1
 
 * LATCH
-* 2 um pairs decide within 100 ns at slow. At 0.26 um rather than the minimum length the regeneration is
-* slower and smoother. With minimum devices ngspice's Newton step diverged in the final regeneration, the PSP
-* gate-current terms overflowed, and the run stopped (design notes), once in some hundreds of decisions at slow.
-XM3 xp xn dp VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 xn xp dn VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM5 xp xn VDD VDD sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 xn xp VDD VDD sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 um NMOS pairs decide within about 100 ns at slow. At 0.26 um rather than the minimum length the regeneration is
+* slower and smoother. The latch has no cross-coupled PMOS pair: the PMOS of the losing side turned on while its
+* drain sat near VDD, and ngspice's Newton step through that region diverged in PSP 103.6 and stopped the
+* transient once in some thousands of decisions (design notes).
+XM3 xp xn sdp VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 xn xp sdn VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SOURCE DEGENERATION
+* 100 kohm (rhigh, 0.5 um by 36.8 um) under each latch NMOS. The pair turns on from deep weak inversion as dp and dn
+* fall, its current rising e-fold every 33 mV, and the transient's step has grown to several ns by then: with its
+* source bare, one step multiplied that current some hundredfold and Newton diverged beyond recovery. Above 0.3 uA
+* the resistor now sets the current, so the onset is gentle. Decisions of +-2 mV take 56 to 78 ns at slow, and the
+* winning node holds at 0.17 V, well below the isolating inverters' threshold. 30 kohm stopped more often and
+* 200 kohm stopped on a reset edge of the typical channel (design notes).
+XRS3 sdp dp VSS rhigh w=0.5u l=36.8u
+XRS4 sdn dn VSS rhigh w=0.5u l=36.8u
+
+* RESTORE
+* Always-on long PMOS pull the losing node back to VDD within 30 ns at typical, and never cross their threshold:
+* 1.4 uA at typical (0.96 at slow, 1.8 at fast), drawn by the winning side only while the latch holds; through the
+* degeneration resistor that sets the winning node's 0.17 V.
+XK1 xp VSS VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XK2 xn VSS VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * RESET
 * 1 um recharges the 363 fF loads in a few ns
@@ -73,6 +89,8 @@ XW4 dp VSS cparasitic c=2f
 XW5 dn VSS cparasitic c=2f
 XW6 xp VSS cparasitic c=2f
 XW7 xn VSS cparasitic c=2f
+XW13 sdp VSS cparasitic c=2f
+XW14 sdn VSS cparasitic c=2f
 XW8 sp VSS cparasitic c=2f
 XW9 sn VSS cparasitic c=2f
 XW10 held VSS cparasitic c=2f

@@ -44,7 +44,10 @@ gstep 0 in step_pos_a step_neg_a 40n
 .model tocontrol adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 .model fromcontrol dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n)
 .model steps dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1u t_fall=1u)
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/channel_cosim.vvp"] delay=1n
+* The controller answers an input event 5 ns later. d_cosim runs Icarus up to each analog time point and cannot take
+* back a step that ngspice then rejects; with 1 ns the bridge logged Icarus time reversals at typical and fast
+* (design notes). The controller acts on CLK_SAR edges 500 ns apart, so 5 ns moves no decision.
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/channel_cosim.vvp"] delay=5n
 ain [clk_sar clk_chop rst_s comp low low low low low low low low low low]
 + [clk_d chop_d rstn_d comp_d manual_d tin0 tin1 tin2 cin0 cin1 cin2 cin3 cin4 cin5] tocontrol
 * d_cosim lists each vector from its highest bit down.

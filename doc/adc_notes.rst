@@ -89,10 +89,15 @@ Comparator
 
 The StrongARM latch evaluates while CLK is high. Its input pair is small (1 um by 0.26 um) and its tail weak
 (0.4 um by 0.26 um), and two 363 fF MIM capacitors on the integrating nodes set the integration time, and with it
-the noise. Inverters isolate the latch nodes from the NOR SR latch, and OUT is the buffered SR state. The latch, the
-tail and the isolating inverters are 0.26 um long. With minimum length a divergent Newton step in the final
-regeneration stopped 13 of 20 comparator-alone runs at slow within 200 decisions, and at 0.26 um one (design notes).
-The figures below were taken with the minimum-length latch and were not rerun.
+the noise. The latch is the StrongARM's NMOS cross-coupled pair alone: two always-on long PMOS (0.15 um by 4 um,
+about 1.4 uA at typical) pull the losing node back to VDD in place of the cross-coupled PMOS pair, whose losing-side
+device turned on with its drain near VDD and made ngspice's Newton step diverge (design notes). Each NMOS of the
+pair has 100 kohm of rhigh under its source, so that its current rises with the resistor rather than exponentially
+as the integrating nodes fall, which stopped the transient when it happened within one long step; decisions of
++-2 mV take 56 to 78 ns at slow and the winning node holds at 0.17 V. Inverters isolate
+the latch nodes from the NOR SR latch, and OUT is the buffered SR state. The latch, the tail and the isolating
+inverters are 0.26 um long. The figures below were taken with the first cut's minimum-length latch and its PMOS pair
+and were not rerun; the integrating stage that sets the noise is unchanged.
 
 .. list-table::
    :header-rows: 1

@@ -241,6 +241,143 @@ end (TRIM 6, CODE 3, 7.58 Mohm from its codes, residual 0) but logs a 35 ps Icar
 Every stop lies 10 to 30 ns after the comparator's clock rose, in a decision, as before. With the channel's three
 corners at 70 to 100 CPU-minutes each, no further circuit change could be judged in this round.
 
+The losing side's PMOS
+^^^^^^^^^^^^^^^^^^^^^^
+
+The shortest deck that stops is now ``benches/comparator_stops.py`` (``make comparator-stops``, outside CI): the
+comparator driven as in ``afe`` (CLK_SAR through the kit's NOR gate with TRACK low, 10 fF of clock wiring, the kit
+buffer behind it), one decision a microsecond against a 3.3 pF top plate, the channel's tolerances (reltol 1e-3,
+truncation tolerance 1, Gear) and a step of at most 1 ns. Each seed is one mismatch sample. With the comparator of
+the previous round and equal inputs, 16 seeds of 1000 decisions stopped 5 times at typical (at 60.0, 186.0, 333.0,
+522.0 and 642.0 us, each 11 to 14 ns into a decision) and 3 times at slow (2.04, 61.0 and 300.5 us); slow seed 3
+stops in its second decision after 1.4 s of processor time.
+
+That seed and typical seed 6 were rerun with every node and every latch device's operating-point values (vds, vgs,
+ids, cgg, cdd, cgd, cdg, css, gm, gds) saved from time zero, which leaves the time points unchanged. Both stop in the
+final regeneration, not in the SR latch, which held the state of the decision before. At slow the winning node
+``xn`` falls through 0.67 V at 44 mV/ns while the losing node ``xp`` turns back from 0.91 V towards VDD; at typical
+the sides are exchanged (``xp`` 0.86 V falling, ``xn`` 1.04 V turning). The device that changes region there is the
+PMOS of the cross-coupled pair on the losing side: its gate falls through its threshold while its drain is within
+0.2 V of VDD, the region in which a MOS-gate load had stopped the transient before. Over its last three accepted
+points its cgg rose from 0.81 to 1.36 fF and its cdg from 2e-18 to 2.4e-16 F. Every other latch device changed
+smoothly. The same seed with the step held to at most 0.1, 0.3 or 3 ns passed that decision, so the failure is the
+Newton step across that region rather than a value at one bias point.
+
+The latch now has no cross-coupled PMOS. Two always-on long PMOS (0.15 um by 4 um, gate on VSS, 1.4 uA at typical,
+0.96 at slow, 1.8 at fast) pull the losing node back to VDD within 30 ns; the winning node ends at 10 mV. No latch
+device now crosses its threshold with its drain near its source. Runs of this change (``comparator_stops`` with a
+1 ns step limit, as the deck then was):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Previous comparator
+     - Without the PMOS pair
+   * - ``comparator_stops``, typical, equal inputs, 16 seeds
+     - 5 stops in 1000 decisions each (3 within the first 500)
+     - no restore devices: no stop in 500 decisions each; with them (committed): no stop in 500 each
+   * - ``comparator_stops``, slow, equal inputs, 16 seeds of 500 decisions
+     - 3 stops in 1000 decisions each (2 within the first 500)
+     - no stop in 500 decisions each
+   * - ``comparator_stops``, typical, inputs swept +-40 mV so that the SR latch flips, 16 seeds of 500 decisions
+     - no stop in 500 decisions each
+     - no stop in 500 decisions each
+   * - ``comparator_stops``, slow, inputs swept, 16 seeds of 500 decisions
+     - not run
+     - 1 stop (seed 5 at 456.5 us, on a CLK_SAR rising edge, where the comparator resets)
+   * - ``adc_dc`` at slow, 20 mismatch samples and the 1.32 V crossing
+     - all ran to the end, 0.20 to 1.20 LSB
+     - all ran to the end, 0.20 to 1.20 LSB (``signoff sim``, schematic)
+   * - ``channel``
+     - typical and slow stopped in a decision
+     - with the controller answering after 1 ns: typical logged an Icarus time reversal at 1101.5 us and stopped at
+       1356.5 us, slow stopped at 2360.04 us, fast logged a reversal at 1351.5 us and stopped at 2156.0 us; after
+       5 ns: slow and fast ran to the end, typical stopped at 2206.01 us, 10 ns into a decision (``signoff sim``,
+       one corner each)
+
+Source degeneration under the latch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The controller's answer delay moved the channel's time points but not the stops: the typical channel still stopped
+10 ns into a decision. A slow channel run with every node saved from 2355 us (``.tran 0.2u 3.2m 2.355m 0.2u``,
+which kept the stop at 2360.04 us) showed the winning latch node falling from 1.03 V to 0.88 V and 0.59 V over the
+last two accepted steps, which were 4.3 and 4.6 ns long; the steps before them were 5.9, 6.7 and 8.5 ns.
+
+The proxy deck had capped the step at 1 ns, shorter than the channel's steps at that point. With the channel's own
+.tran card (step limit 0.2 us) the same deck stops within a few hundred decisions, and now serves as the test. With
+every latch device's operating point saved from time zero (slow, seed 2, stop at 108.021 us), the stop lies in the
+integration phase, before any node has moved far: ``dp`` and ``dn`` fall from VDD at 21 mV/ns, and the latch NMOS,
+whose gates and drains sit at VDD, turn on from deep weak inversion as their sources fall. Over the last accepted step
+(6.8 ns) one latch NMOS went from 0.16 nA to 23 nA; the next step, of the same length, would multiply it by a few
+hundred more, and its Newton iteration failed, as did every shorter retry. The step doubles after each clock edge,
+so it has reached about a third of the time since the edge when the pair turns on, whatever the tail current: the
+fall of ``dp`` within one step at that point is set by how far ``dp`` must fall (about 0.4 V), not by its rate.
+
+Variants of the comparator, 8 seeds of 300 decisions each with inputs equal and swept, slow, the channel's .tran
+card (``benches/comparator_stops.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Stops (equal, swept)
+   * - without the PMOS pair (the previous subsection)
+     - 1, 3
+   * - the same with 100 fF of cap_cmim on ``xp`` and ``xn``
+     - 2, 4
+   * - the same with a tail four times wider (shorter integration)
+     - 1, 3
+   * - the same without the reset of ``dp`` and ``dn``
+     - 2, 4
+   * - the same with 100 kohm of rhigh under each latch NMOS
+     - 0, 0
+
+With 100 kohm the typical and fast channels ran to their end (residual -0.10 nA and 0 nA, gain 7.74 and 7.57 Mohm
+from the codes, ``signoff sim``, one corner each), but the slow one stopped at 661.051 us, 51 ns into a decision.
+There the latch regenerated slowly from a small input (``xp`` 0.79 V and ``xn`` 0.97 V after 50 ns) while the step
+had grown to 9 to 11 ns. The proxy deck with 16 seeds of 500 decisions at slow gave 0 stops with equal inputs and 2
+with swept ones (47 and 68 ns into a decision). In one of them (seed 7) the SR latch changed state within one 11 ns
+step while both of its inputs were low, and the run stopped 20 ns later: the accepted point itself held the wrong
+decision. Further variants, slow, swept inputs, 16 seeds of 500 decisions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Stops
+   * - 100 kohm under each latch NMOS
+     - 2
+   * - the same with 20 fF on each SR latch node
+     - 1 (the same stop as before, at 140.047 us)
+   * - 30 kohm
+     - 5
+   * - 200 kohm
+     - 0
+   * - 100 kohm, with the step limited to 3 ns (a setting no bench uses)
+     - 0
+
+With 200 kohm decisions of +-2 mV take 84 to 104 ns at slow and the winning node sits at 0.32 to 0.36 V, near the
+isolating inverters' threshold, and the typical channel stopped at 1111.5 us, on a CLK_SAR rising edge, where the
+comparator resets while the controller sets the next bit. That is the stop on a reset edge that the first round met
+(the section above), and no change of this round addresses it.
+
+The committed latch has 100 kohm of rhigh under each NMOS. Above about 0.3 uA the resistor, not the exponential,
+sets their current. Decisions of +-2 mV take 56 to 78 ns at slow, 27 to 36 ns at typical and 18 to 22 ns at fast,
+and the winning node holds at 0.17 V against the restore PMOS (a 12-decision run at each corner, outside CI). Runs
+of this change, with the controller answering after 5 ns:
+
+- ``channel`` at typical and fast (``signoff sim``, extracted TIA): both run to their end, as reported above.
+- ``channel`` at slow: stops at 661.051 us, in a slow regeneration (above). ``main_corners`` stays pending.
+- ``adc_dc`` at slow, 20 mismatch samples and the 1.32 V crossing: all run to the end, 0.20 to 1.20 LSB, the same
+  range as before.
+
+So the change removed the stops at the start of regeneration in the proxy deck, which were most of them, and left
+two kinds that this round did not remove: a slow regeneration from a small input that a 9 to 11 ns step crosses
+(about one in 4000 decisions with swept inputs at slow), and the reset edge on which the controller also moves the
+cap DAC. Both need a step short against the event. A step limit of 3 ns removed the first in the proxy deck, but
+would at least double the channel's processor time, beyond the 60 minutes a run may take.
+
 Other failures of this round
 ----------------------------
 

@@ -153,10 +153,15 @@ were rerun in short copies.
        without limiting in the PSP source the Newton iterate then diverged through the SR latch into the whole
        circuit. Both benches are back at 1. The comparator-alone deck with equal inputs (no XSPICE device, tolerance
        7) also showed a gate-current overflow of PSP 103.6; latch, tail and isolating inverters at 0.26 um cut it more
-       than tenfold at slow. A hold without an SR latch and isolating resistors were tried and not kept.
-     - ``adc_dc`` at slow: all 20 samples run to the end (0.20 to 1.20 LSB, CI). ``channel``: still open. The
-       typical and slow runs stop 10 to 30 ns into a comparator decision (2207 us and 1603 us), and only fast runs
-       to its end (``signoff/pending``, design notes)
+       than tenfold at slow. A hold without an SR latch and isolating resistors were tried and not kept. In the
+       second round the latch lost its cross-coupled PMOS, whose losing-side device turned on with its drain near
+       VDD (always-on long PMOS restore the losing node), and gained 100 kohm of rhigh under each NMOS, whose
+       current had risen some hundredfold within one long step as it turned on. The channel's controller answers
+       after 5 ns, since at 1 ns the Icarus bridge logged time reversals.
+     - ``adc_dc`` at slow: all 20 samples run to the end (0.20 to 1.20 LSB). ``benches/comparator_stops.py``
+       (outside CI, slow, 16 seeds of 500 decisions with the channel's .tran card): no stop with equal inputs, 2 with
+       swept inputs. ``channel``: typical and fast run to their end; slow still stops at 661.05 us, in a slow
+       regeneration crossed by a 9 to 11 ns step, and stays open (``signoff/pending``, design notes)
    * - R1-2
      - medium
      - adc_dc clocks the comparator 50 times a frame without afe's gated clock, and prints -2046 built from placeholders

@@ -43,6 +43,7 @@ COMPARATOR_OFFSET_TARGET = 12.5e-3       # the smallest pair, see below
 NOISE_GAMMA = 1.0
 LATCH_DROP = 0.35                        # fall of the integrating node before the NMOS latch conducts
 DRIVER_DELAY = 1e-9
+RHIGH_SHEET = 1360.0                     # ohm per square, the kit's rhigh at typical
 REFERENCE_TAU = 10e-9                    # bottom plates hold against the comparator's kick
 JUNCTION_PER_UM = 0.5e-15                # drain junction and overlap of a switch, per um of width
 
@@ -227,7 +228,20 @@ def size_all():
     device("XMT", round(2.0 * input_width / 5.0, 2), 0.26,
            "tail, keeps the pair's current density, so gm/ID near 30 at the start and 5 to 30 ns of integration")
     device("XM3, XM4", 2.0, 0.26, "NMOS latch, decision within 100 ns at slow")
-    device("XM5, XM6", 2.0, 0.26, "PMOS latch, matched to the NMOS latch")
+    # No cross-coupled PMOS: the losing side's PMOS turned on with its drain near VDD, where ngspice's Newton step
+    # diverged in PSP 103.6 (design notes); always-on long PMOS restore the losing node instead
+    device("XK1, XK2", 0.15, 4.0, "always-on restore of the losing node, about 1.4 uA at typical, within 30 ns")
+    # Source degeneration of the NMOS latch: above the knee current the resistor, not the weak-inversion exponential,
+    # sets the pair's current, so one long transient step can no longer multiply it a hundredfold (design notes).
+    # R = n kT/q / I_knee at slow (0 C), rounded to 100 kohm, drawn in rhigh 0.5 um wide, its length rounded up to
+    # 0.2 um. A knee of 1 uA (30 kohm) stopped more often in the proxy deck; 0.15 uA (200 kohm) stopped the typical
+    # channel on a reset edge.
+    knee = 0.3e-6
+    slope = 1.3 * BOLTZMANN * 273.15 / 1.602176634e-19
+    resistance = round(slope / knee, -5)
+    device("XRS3, XRS4", 0.5, math.ceil(resistance / RHIGH_SHEET * 0.5 / 0.2 - 1e-9) * 0.2,
+           f"rhigh {resistance / 1e3:.0f} kohm under the NMOS latch: current set by the resistor above "
+           f"{knee * 1e6:.1f} uA, winning node near 0.17 V against the restore current")
     device("XR1 to XR4", 1.0, 0.13, f"reset of {integrating * 1e15:.0f} fF within a few ns")
     device("XCK2N, XCK2P", "2/4", 0.13, "clock to tail and resets, held stiff while the latch swings under it")
     device("XI1, XI2", "0.5/1", 0.26, "first isolating inverters, smallest, at the latch's length")
