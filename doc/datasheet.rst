@@ -8,9 +8,9 @@ SAR ADC (bottom-plate-sampled cap_cmim DAC, StrongARM comparator). A 6-bit curre
 sinks the baseline at the TIA input. One SystemVerilog controller sequences the SAR and runs the calibration.
 
 Every figure below names its run: the bench of ``signoff/orgel_pore.toml``, the corner, and whether it comes from the
-schematic, the extracted TIA core or the real-number model. Figures marked "CI run of 9f0d27b" come from a whole
-sign-off run of that earlier commit, whose controller waited 4 frames after reset (12 now) and whose channel bench ran
-at reltol 1e-4. The next CI run will replace them.
+schematic, the extracted TIA core or the real-number model. Figures marked "CI run of ad0de67" come from the whole
+sign-off run of that commit on a clean clone; those marked with an earlier commit come from a CI run of that commit
+and are named so.
 
 Block diagram
 -------------
@@ -135,19 +135,19 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - 7.57 (fast, trim 6)
      - 7.74 (trim 2)
      - 8.39 (slow, trim 0)
-     - ``tia_gain``, extracted TIA, CI run of 9f0d27b
+     - ``tia_gain``, extracted TIA, CI run of ad0de67
    * - the same, DAC reference 3% low (MOhm)
      - 5.5 to 9.5
      -
      -
      - 7.57 (fast, trim 6)
-     - ``tia_gain --at dacref_low=0.03``, extracted TIA, CI run of 9f0d27b
+     - ``tia_gain --at dacref_low=0.03``, extracted TIA, CI run of ad0de67
    * - input noise, 10 Hz to 2 kHz, DAC code 0 (pArms)
      - at most 4
      - 3.15
      - 3.15
      - 3.38 (fast)
-     - ``tia_noise``, extracted TIA, .noise estimate of the unchopped circuit, CI run of 9f0d27b
+     - ``tia_noise``, extracted TIA, .noise estimate of the unchopped circuit, CI run of ad0de67
    * - CH1 switching term beside it (pArms)
      - recorded
      - 1.06
@@ -159,37 +159,37 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - 6.46
      - 6.72
      - 7.07
-     - ``tia_noise``, extracted TIA, CI run of 9f0d27b
+     - ``tia_noise``, extracted TIA, CI run of ad0de67
    * - TIA phase margin, worst of 8 cases (deg)
      - at least 55
      - 57.8 (fast)
      - 80.3
      - 98.1
-     - ``tia_loop``, extracted TIA, CI run of 9f0d27b
+     - ``tia_loop``, extracted TIA, CI run of ad0de67
    * - DAC reference loop phase margin (deg)
      - at least 55
      - 61.1 (slow)
      - 67.3
      - 81.2
-     - ``dac_loop``, schematic DAC, CI run of 9f0d27b
+     - ``dac_loop``, schematic DAC, CI run of ad0de67
    * - offset with chopping, 20 samples (uV)
      - within +-200
      - -124.2
      - mean 8.6
      - 167.9
-     - ``tia_offset``, extracted TIA, merged fingers, typical corner only, CI run of 9f0d27b
+     - ``tia_offset``, extracted TIA, merged fingers, typical corner only, CI run of ad0de67
    * - ADC code error, 20 samples (LSB)
      - within +-2
      - 0.20
      -
      - 1.20
-     - ``adc_dc``, schematic, slow corner only, CI run of 9f0d27b
+     - ``adc_dc``, schematic, slow corner only, CI run of ad0de67
    * - the same at ss, 0 C and 1.32 V (LSB)
      - within +-2
      -
      -
      - 0.20
-     - ``adc_dc --at vdd=1.32``, schematic, nominal devices, CI run of 9f0d27b
+     - ``adc_dc --at vdd=1.32``, schematic, nominal devices, CI run of ad0de67
    * - residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA)
      - within +-0.5
      - 0.276
@@ -211,22 +211,23 @@ Min and max are taken over the three corners. A blank cell means the row is judg
    * - residual baseline, whole channel (nA)
      - within +-0.5
      -
-     - not measured
+     - -0.10
      -
-     - ``channel``, extracted TIA; the typical run stops in a comparator decision at 2207 us (``signoff/pending``)
+     - ``channel``, extracted TIA, CI run of ad0de67; the row is judged at typical (the fast run read 0)
    * - gain from codes, whole channel (MOhm)
      - 5.5 to 9.5
-     - not measured
-     - not measured
-     - not measured (7.58 from the run's codes)
-     - ``channel``, extracted TIA; typical and slow stop in a comparator decision, and the fast run logs an Icarus
-       time reversal, so signoff takes no figure (``signoff/pending``)
+     - 7.57 (fast)
+     - 7.74
+     - not measured (slow)
+     - ``channel``, extracted TIA, CI run of ad0de67; the slow run stops with "timestep too small" at 661.05 us,
+       51 ns into a comparator decision (``signoff/pending``)
    * - power (uW)
      - at most 120
      -
-     - not measured
+     - 16.8
      -
-     - ``channel``, analog share plus the controller's Liberty estimate; the analog share alone is 4.70 (below)
+     - ``channel``, typical, CI run of ad0de67: analog share 4.90 plus the controller's Liberty estimate of 11.9
+       from the run's own port activity
    * - controller testbench failures, 1362 checks
      - 0
      -
@@ -259,7 +260,7 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - ``flow``, routed and extracted
 
 The model, logic and flow rows come from the runs recorded in the model notes, the controller testbench notes and the
-controller flow notes. The CI run of 9f0d27b holds none of them.
+controller flow notes; CI's run of ad0de67 printed the same worst figure for each of these rows.
 
 Transfer and loop
 -----------------
@@ -364,13 +365,13 @@ parameters and the frame grid of the channel run below, not from a run of this c
 
 .. image:: plot_calibration.png
 
-The picture is the typical channel run of the CI run of 9f0d27b, extracted TIA, whose controller settled 4 frames
-rather than 12. ZERO is 514. The gain step read 503, 629, 503 and 628, a difference of 126 codes at trim 0, and loaded
-trim 2. The search read 500, 505 and 510 (confirmed on four conversions) at CODE 0 to 2 and 515 at CODE 3, and
-CAL_DONE rose 2062 us after power-up. With 12 frames it would rise 400 us later. The run then converted the +40 nA
-step (DOUT 118) and stopped at 2.409 ms with "timestep too small" before the -40 nA step, so
-it printed no residual and no gain. The slow run stopped the same way at 1.958 ms, and its waveform file holds only the
-first conversion. The fast run had not finished when this sheet was written.
+The picture is the typical channel run of the CI run of ad0de67, extracted TIA. ZERO is 514 (four conversions of
+VCM). The gain step read 503, 628, 503 and 628, a difference of 125 codes at trim 0, and loaded trim 2. The search
+read 500, 505 and 510 (confirmed on four conversions) at CODE 0 to 2 and 515 at CODE 3 (confirmed), and CAL_DONE rose
+2461.5 us after power-up, with one gain try and CAL_FAIL low. The +40 nA step then read 118 and the -40 nA step 911,
+7.74 Mohm from the codes, and the residual was -0.10 nA. The fast run calibrated to TRIM 6 and CODE 3 and read 128
+and 903 (7.57 Mohm, residual 0). The slow run stopped with "timestep too small" at 661.05 us, during the zero
+conversions.
 
 Recalibration
 -------------
@@ -391,14 +392,15 @@ Power
      - Power (uW)
      - Run
    * - analog, every bench source of the channel, two conversions before the first pore step
-     - 4.70
-     - ``channel``, typical, extracted TIA, CI run of 9f0d27b (2.054 to 2.154 ms)
+     - 4.90
+     - ``channel``, typical, extracted TIA, CI run of ad0de67 (2.454 to 2.554 ms)
    * - TIA, bias and DAC from VDD
      - about 4.3
      - ``tia_op``, typical, schematic (front-end notes)
    * - comparator at 1 MHz
      - about 1.0 (0.8 to 0.9 uA)
-     - comparator alone, schematic (SAR ADC notes)
+     - comparator alone, schematic, first cut (SAR ADC notes); the restore PMOS of this round add about 1.4 uA while
+       a decision is held, not run alone
    * - chopper phase generator
      - about 0.15 (0.11 to 0.14 uA)
      - schematic (front-end notes)
@@ -406,11 +408,12 @@ Power
      - 14.2 (flip-flops 9.6, clock tree 3.8, logic 0.8)
      - ``flow``, routed and extracted
    * - total
-     - not measured
-     - ``channel`` adds the controller's share from its own ports, which the CI run of 9f0d27b did not yet do
+     - 16.8
+     - ``channel``, typical, CI run of ad0de67: the analog share above plus 11.9 uW for the controller, its Liberty
+       estimate from the channel's own port activity on a Yosys netlist without wires or clock tree
 
-The analog share and the routed controller add up to 18.9 uW against the limit of 120 uW, but they come from two runs
-and are not the row's figure.
+With the routed controller's 14.2 uW (its own activity, wires and clock tree) in place of the netlist estimate, the
+total would be 19.1 uW, against the limit of 120 uW.
 
 Area
 ----
@@ -440,18 +443,14 @@ What is not met
      - 6.46 pArms at fast, 7.07 at slow (``tia_noise``, extracted TIA)
    * - offset spread at typical
      - aim +-150 uV
-     - -124.2 to 167.9 uV on the merged extraction (CI run of 9f0d27b), -39.1 to 125.2 uV on Magic's netlist
+     - -124.2 to 167.9 uV on the merged extraction (CI run of ad0de67), -39.1 to 125.2 uV on Magic's netlist
    * - offset at fast, outside CI
      - within +-200 uV
      - -345.8 to 107.5 uV, six of 20 samples outside (``tia_offset``, schematic, front-end notes)
-   * - whole-channel residual, gain and power
-     - rows of the specification
-     - not measured: typical and slow stop with "timestep too small" in a comparator decision (2207 and 1603 us),
-       and the fast run, which calibrates to TRIM 6 and reads 7.58 Mohm from its codes, logs an Icarus time reversal
-   * - processor time of CI
-     - 200 CPU-minutes in all, 60 a run
-     - the channel takes 36 to 50 CPU-minutes a corner at reltol 1e-3 (94 to 102 at 1e-4 in the CI run of
-       9f0d27b), and the sum of all runs exceeds 200 CPU-minutes
+   * - whole-channel gain at slow
+     - 5.5 to 9.5 Mohm (``main_corners``)
+     - not measured: the slow run stops with "timestep too small" at 661.05 us, 51 ns into a comparator decision
+       (``channel``, extracted TIA, CI run of ad0de67); typical and fast read 7.74 and 7.57 Mohm
 
 Plots
 -----
@@ -461,9 +460,12 @@ output folder) and writes the ``plot_*.png`` files beside this sheet. It reruns 
 ``tia_noise`` and ``tia_gain`` decks that signoff wrote, single-threaded, with the start-up file of the same run, and
 runs the model's ``transfer_tb`` in Icarus with the parameters of the model run of each corner. A missing run folder,
 run log, deck, parameter file or waveform fails the plot that needs it, and the script exits 1 naming it. The
-pictures in this sheet were made from the sign-off output folder of the CI run of 9f0d27b with::
+pictures in this sheet but the calibration were made from the sign-off output folder of the CI run of 9f0d27b with::
 
     python3 doc/plots.py SPEC_FOLDER --label "CI run of 9f0d27b" \
         --model-parameters typical=tests/cases/logic_typical_parameters.txt
+
+The calibration picture reads only the channel's waveform file, and was made from the output folder of the CI run of
+ad0de67 with ``--only calibration --label "CI run of ad0de67"``.
 
 The four reruns and the model run took about 2 CPU-minutes.

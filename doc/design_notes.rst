@@ -367,8 +367,11 @@ sets their current. Decisions of +-2 mV take 56 to 78 ns at slow, 27 to 36 ns at
 and the winning node holds at 0.17 V against the restore PMOS (a 12-decision run at each corner, outside CI). Runs
 of this change, with the controller answering after 5 ns:
 
-- ``channel`` at typical and fast (``signoff sim``, extracted TIA): both run to their end, as reported above.
-- ``channel`` at slow: stops at 661.051 us, in a slow regeneration (above). ``main_corners`` stays pending.
+- ``channel`` at typical and fast (``signoff sim``, extracted TIA, and CI's run of ad0de67 with the same figures):
+  both run to their end, as reported above; typical draws 16.8 uW (4.90 analog, 11.9 the controller's Liberty
+  estimate).
+- ``channel`` at slow: stops at 661.051 us, in a slow regeneration (above), in both runs. ``main_corners`` stays
+  pending.
 - ``adc_dc`` at slow, 20 mismatch samples and the 1.32 V crossing: all run to the end, 0.20 to 1.20 LSB, the same
   range as before.
 
@@ -537,6 +540,12 @@ CI's run of 867d042 (reltol 1e-3 in the channel, merged fingers) printed 183.9 C
 model benches, which printed no processor time then and take about 12 more. The channel took 103 CPU-minutes for its
 three corners (51.8 for fast, the longest run), adc_dc 48 for its 21 runs and tia_offset 20. The whole CI took 66
 minutes on 8 cores.
+
+CI's run of ad0de67 printed 154.6 CPU-minutes for every bench, the model benches included. The channel took 73.8
+(typical 33.0 and fast 34.8, both to their end; slow stopped after 6.0), adc_dc 42.9 for its 21 runs and tia_offset
+20.2; the longest run was the fast channel at 34.8 minutes. The planted faults reran their rows in 152 s of wall time
+outside that sum. The whole CI took 48 minutes on 8 cores. A slow channel run to its end would add about 30
+CPU-minutes, which still leaves the sum near 190.
 
 Controller through the stock flow, and its power
 ------------------------------------------------

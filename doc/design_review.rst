@@ -158,10 +158,12 @@ were rerun in short copies.
        VDD (always-on long PMOS restore the losing node), and gained 100 kohm of rhigh under each NMOS, whose
        current had risen some hundredfold within one long step as it turned on. The channel's controller answers
        after 5 ns, since at 1 ns the Icarus bridge logged time reversals.
-     - ``adc_dc`` at slow: all 20 samples run to the end (0.20 to 1.20 LSB). ``benches/comparator_stops.py``
+     - ``adc_dc`` at slow: all 20 samples run to the end (0.20 to 1.20 LSB, CI's run of ad0de67).
+       ``benches/comparator_stops.py``
        (outside CI, slow, 16 seeds of 500 decisions with the channel's .tran card): no stop with equal inputs, 2 with
-       swept inputs. ``channel``: typical and fast run to their end; slow still stops at 661.05 us, in a slow
-       regeneration crossed by a 9 to 11 ns step, and stays open (``signoff/pending``, design notes)
+       swept inputs. ``channel`` (CI's run of ad0de67): typical and fast run to their end; slow still stops at
+       661.05 us, in a slow regeneration crossed by a 9 to 11 ns step, and stays open (``signoff/pending``, design
+       notes)
    * - R1-2
      - medium
      - adc_dc clocks the comparator 50 times a frame without afe's gated clock, and prints -2046 built from placeholders
