@@ -31,12 +31,12 @@ XM3 xp xn sdp VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 xn xp sdn VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SOURCE DEGENERATION
-* 100 kohm (rhigh, 0.5 um by 36.8 um) under each latch NMOS. The pair turns on from deep weak inversion as dp and dn
+* 120 kohm (rhigh, 0.5 um by 36.8 um) under each latch NMOS. The pair turns on from deep weak inversion as dp and dn
 * fall, its current rising e-fold every 33 mV, and the transient's step has grown to several ns by then: with its
-* source bare, one step multiplied that current some hundredfold and Newton diverged beyond recovery. Above 0.3 uA
+* source bare, one step multiplied that current some hundredfold and Newton diverged beyond recovery. Above 0.26 uA
 * the resistor now sets the current, so the onset is gentle. Decisions of +-2 mV take 56 to 78 ns at slow, and the
-* winning node holds at 0.17 V, well below the isolating inverters' threshold. 30 kohm stopped more often and
-* 200 kohm stopped on a reset edge of the typical channel (design notes).
+* winning node holds at 0.17 V, well below the isolating inverters' threshold. 36 kohm stopped more often and
+* 240 kohm stopped on a reset edge of the typical channel (design notes).
 XRS3 sdp dp VSS rhigh w=0.5u l=36.8u
 XRS4 sdn dn VSS rhigh w=0.5u l=36.8u
 

@@ -92,7 +92,7 @@ The StrongARM latch evaluates while CLK is high. Its input pair is small (1 um b
 the noise. The latch is the StrongARM's NMOS cross-coupled pair alone: two always-on long PMOS (0.15 um by 4 um,
 about 1.4 uA at typical) pull the losing node back to VDD in place of the cross-coupled PMOS pair, whose losing-side
 device turned on with its drain near VDD and made ngspice's Newton step diverge (design notes). Each NMOS of the
-pair has 100 kohm of rhigh under its source, so that its current rises with the resistor rather than exponentially
+pair has 120 kohm of rhigh (0.5 um by 36.8 um) under its source, so that its current rises with the resistor rather than exponentially
 as the integrating nodes fall, which stopped the transient when it happened within one long step; decisions of
 +-2 mV take 56 to 78 ns at slow and the winning node holds at 0.17 V. Inverters isolate
 the latch nodes from the NOR SR latch, and OUT is the buffered SR state. The latch, the tail and the isolating

@@ -330,10 +330,10 @@ card (``benches/comparator_stops.py``):
      - 1, 3
    * - the same without the reset of ``dp`` and ``dn``
      - 2, 4
-   * - the same with 100 kohm of rhigh under each latch NMOS
+   * - the same with 120 kohm of rhigh (0.5 um by 36.8 um) under each latch NMOS
      - 0, 0
 
-With 100 kohm the typical and fast channels ran to their end (residual -0.10 nA and 0 nA, gain 7.74 and 7.57 Mohm
+With 120 kohm the typical and fast channels ran to their end (residual -0.10 nA and 0 nA, gain 7.74 and 7.57 Mohm
 from the codes, ``signoff sim``, one corner each), but the slow one stopped at 661.051 us, 51 ns into a decision.
 There the latch regenerated slowly from a small input (``xp`` 0.79 V and ``xn`` 0.97 V after 50 ns) while the step
 had grown to 9 to 11 ns. The proxy deck with 16 seeds of 500 decisions at slow gave 0 stops with equal inputs and 2
@@ -346,23 +346,23 @@ decision. Further variants, slow, swept inputs, 16 seeds of 500 decisions:
 
    * - Comparator
      - Stops
-   * - 100 kohm under each latch NMOS
+   * - 120 kohm under each latch NMOS
      - 2
    * - the same with 20 fF on each SR latch node
      - 1 (the same stop as before, at 140.047 us)
-   * - 30 kohm
+   * - 36 kohm (11 um)
      - 5
-   * - 200 kohm
+   * - 240 kohm (73.6 um)
      - 0
-   * - 100 kohm, with the step limited to 3 ns (a setting no bench uses)
+   * - 120 kohm, with the step limited to 3 ns (a setting no bench uses)
      - 0
 
-With 200 kohm decisions of +-2 mV take 84 to 104 ns at slow and the winning node sits at 0.32 to 0.36 V, near the
+With 240 kohm decisions of +-2 mV take 84 to 104 ns at slow and the winning node sits at 0.32 to 0.36 V, near the
 isolating inverters' threshold, and the typical channel stopped at 1111.5 us, on a CLK_SAR rising edge, where the
 comparator resets while the controller sets the next bit. That is the stop on a reset edge that the first round met
 (the section above), and no change of this round addresses it.
 
-The committed latch has 100 kohm of rhigh under each NMOS. Above about 0.3 uA the resistor, not the exponential,
+The committed latch has 120 kohm of rhigh (0.5 um by 36.8 um) under each NMOS. Above about 0.26 uA the resistor, not the exponential,
 sets their current. Decisions of +-2 mV take 56 to 78 ns at slow, 27 to 36 ns at typical and 18 to 22 ns at fast,
 and the winning node holds at 0.17 V against the restore PMOS (a 12-decision run at each corner, outside CI). Runs
 of this change, with the controller answering after 5 ns:

@@ -155,7 +155,7 @@ were rerun in short copies.
        7) also showed a gate-current overflow of PSP 103.6; latch, tail and isolating inverters at 0.26 um cut it more
        than tenfold at slow. A hold without an SR latch and isolating resistors were tried and not kept. In the
        second round the latch lost its cross-coupled PMOS, whose losing-side device turned on with its drain near
-       VDD (always-on long PMOS restore the losing node), and gained 100 kohm of rhigh under each NMOS, whose
+       VDD (always-on long PMOS restore the losing node), and gained 120 kohm of rhigh under each NMOS, whose
        current had risen some hundredfold within one long step as it turned on. The channel's controller answers
        after 5 ns, since at 1 ns the Icarus bridge logged time reversals.
      - ``adc_dc`` at slow: all 20 samples run to the end (0.20 to 1.20 LSB, CI's run of ad0de67).

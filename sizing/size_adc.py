@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import tables
+from size_frontend import RHIGH_MIN_WIDTH, rhigh_ohms
 
 TABLES = Path(__file__).resolve().parent / "tables"
 BOLTZMANN = 1.380649e-23
@@ -43,7 +44,6 @@ COMPARATOR_OFFSET_TARGET = 12.5e-3       # the smallest pair, see below
 NOISE_GAMMA = 1.0
 LATCH_DROP = 0.35                        # fall of the integrating node before the NMOS latch conducts
 DRIVER_DELAY = 1e-9
-RHIGH_SHEET = 1360.0                     # ohm per square, the kit's rhigh at typical
 REFERENCE_TAU = 10e-9                    # bottom plates hold against the comparator's kick
 JUNCTION_PER_UM = 0.5e-15                # drain junction and overlap of a switch, per um of width
 
@@ -231,17 +231,16 @@ def size_all():
     # No cross-coupled PMOS: the losing side's PMOS turned on with its drain near VDD, where ngspice's Newton step
     # diverged in PSP 103.6 (design notes); always-on long PMOS restore the losing node instead
     device("XK1, XK2", 0.15, 4.0, "always-on restore of the losing node, about 1.4 uA at typical, within 30 ns")
-    # Source degeneration of the NMOS latch: above the knee current the resistor, not the weak-inversion exponential,
-    # sets the pair's current, so one long transient step can no longer multiply it a hundredfold (design notes).
-    # R = n kT/q / I_knee at slow (0 C), rounded to 100 kohm, drawn in rhigh 0.5 um wide, its length rounded up to
-    # 0.2 um. A knee of 1 uA (30 kohm) stopped more often in the proxy deck; 0.15 uA (200 kohm) stopped the typical
-    # channel on a reset edge.
-    knee = 0.3e-6
-    slope = 1.3 * BOLTZMANN * 273.15 / 1.602176634e-19
-    resistance = round(slope / knee, -5)
-    device("XRS3, XRS4", 0.5, math.ceil(resistance / RHIGH_SHEET * 0.5 / 0.2 - 1e-9) * 0.2,
+    # Source degeneration of the NMOS latch: above the knee current n kT/q / R the resistor, not the weak-inversion
+    # exponential, sets the pair's current, so one long transient step can no longer multiply it a hundredfold. The
+    # length is the one that the proxy deck ran without a stop at the channel's step settings; 11 um (36 kohm)
+    # stopped more often and 73.6 um (240 kohm) stopped the typical channel on a reset edge (design notes).
+    length = 36.8
+    resistance = rhigh_ohms(length)
+    knee = 1.3 * BOLTZMANN * 273.15 / 1.602176634e-19 / resistance
+    device("XRS3, XRS4", RHIGH_MIN_WIDTH, length,
            f"rhigh {resistance / 1e3:.0f} kohm under the NMOS latch: current set by the resistor above "
-           f"{knee * 1e6:.1f} uA, winning node near 0.17 V against the restore current")
+           f"{knee * 1e6:.2f} uA at 0 C, winning node near 0.17 V against the restore current")
     device("XR1 to XR4", 1.0, 0.13, f"reset of {integrating * 1e15:.0f} fF within a few ns")
     device("XCK2N, XCK2P", "2/4", 0.13, "clock to tail and resets, held stiff while the latch swings under it")
     device("XI1, XI2", "0.5/1", 0.26, "first isolating inverters, smallest, at the latch's length")

@@ -116,6 +116,11 @@ def rhigh_length(ohms, width=RHIGH_MIN_WIDTH):
     return round((ohms - 2 * RHIGH_END / width) * (width - RHIGH_WIDTH_LOSS) / RHIGH_SHEET, 2)
 
 
+def rhigh_ohms(length, width=RHIGH_MIN_WIDTH):
+    """The inverse of rhigh_length: the typical resistance of a drawn rhigh."""
+    return RHIGH_SHEET * length / (width - RHIGH_WIDTH_LOSS) + 2 * RHIGH_END / width
+
+
 def cmim_side(farads):
     femto = farads * 1e15
     return round((-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * femto)) / (2 * CMIM_AREA), 2)

@@ -54,7 +54,7 @@ The margin is the distance of the worst corner to the nearer limit.
 | model against transistors, DC transfer at +-40 nA (LSB) | within +-2 | 0 | 0 | 1 | 1 | `model`, model and extracted TIA |
 | SNDR, 200 Hz at -1 dBFS (dB), stretch | at least 55 | 56.61 | 52.03 | 56.30 | -2.97 | `model_sndr`, model, noise from .noise, CI's run of 867d042 |
 | gain from codes (MOhm) | 5.5 to 9.5 | 7.74 | not measured | 7.57 | | `channel`, extracted TIA; the slow run stops with "timestep too small" at 661.05 us, 51 ns into a comparator decision (`signoff/pending`) |
-| power (uW) | at most 120 | 16.8 | | | 103.2 | `channel`, typical: analog share 4.90 plus the controller's Liberty estimate of 11.9 from the run's own port activity |
+| power (uW) | at most 120 | 16.8 | | | 103.2 | `channel`, typical, extracted TIA: analog share 4.90 plus the controller's Liberty estimate of 11.9 from the run's own port activity |
 | controller testbench failures, 1362 checks | 0 | 0 | | | 0 | `logic`, model with typical parameters and Rf and DAC variants |
 | controller unknown outputs after reset | 0 | 0 | | | 0 | `logic`, Icarus, every input X during reset |
 | controller routing violations | 0 | 0 | | | 0 | `flow`, routed controller |
