@@ -384,6 +384,15 @@ would at least double the channel's processor time, beyond the 60 minutes a run 
 Other failures of this round
 ----------------------------
 
+- **The latch's degeneration resistor was sized with the bare sheet resistance.** Its 36.8 um of rhigh was first
+  written as 100 kohm (1360 ohm a square over 73.6 squares), without the width loss and end resistance that
+  ``sizing/size_frontend.py`` already models for the Rf string; an operating point of the kit's rhigh reads
+  119.5 kohm. The device was not changed, since every run above used it; ``sizing/size_adc.py`` now reports it
+  through the same model, and these notes name 120, 36 and 240 kohm for the three lengths tried.
+- **The channel's controller bridge logged Icarus time reversals.** With the controller answering 1 ns after an
+  input event, ngspice rejected steps that Icarus had already run past, at typical (1101.5 us) and fast
+  (1351.5 us), and signoff takes no figure from such a run. It answers after 5 ns now; no run of this round
+  logged a reversal.
 - **The cap DAC's reference paths had floating middle nodes.** Each path was a bit switch in series with an enable
   switch, so ``ref_p`` and ``ref_n`` floated whenever both were off. Each bit now has one switch to each reference,
   gated by NAND(Bk, REFER) and NOR(Bk, RENB).
@@ -545,7 +554,9 @@ CI's run of ad0de67 printed 154.6 CPU-minutes for every bench, the model benches
 (typical 33.0 and fast 34.8, both to their end; slow stopped after 6.0), adc_dc 42.9 for its 21 runs and tia_offset
 20.2; the longest run was the fast channel at 34.8 minutes. The planted faults reran their rows in 152 s of wall time
 outside that sum. The whole CI took 48 minutes on 8 cores. A slow channel run to its end would add about 30
-CPU-minutes, which still leaves the sum near 190.
+CPU-minutes, which still leaves the sum near 190. CI's run of bbd8052, which changed only comments and the sizing
+script's report, printed the same figure for every row and 149.7 CPU-minutes (longest run the fast channel, 34.9
+minutes; 47 minutes on 8 cores).
 
 Controller through the stock flow, and its power
 ------------------------------------------------
