@@ -16,6 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 CONTROLLER = ROOT / "rtl" / "orgel_ctrl.sv"
+# the controller with no settling frames and one zero conversion, as the adc_dc bench runs it
+ADC_CONTROLLER = ROOT / "build" / "rtl" / "orgel_ctrl_adc.vvp"
 
 LSB_V = 0.8 / 1024
 SPAN_V = 0.8
@@ -28,6 +30,8 @@ PORE_CONDUCTANCE = 20e-9    # the bench pore of the TIA benches
 PORE_BIAS_V = 0.3
 RF_PROBE_A = 4e-9
 TRANSFER_POINTS_A = [-40e-9, -30e-9, -20e-9, -10e-9, 0.0, 10e-9, 20e-9, 30e-9, 40e-9]
+# Points of that sweep that the transistor SAR converts, beside VCM for ZERO
+CONVERTED_POINTS = [0, 4, 8]
 # The bend of the static transfer is fitted at currents that the transfer row does not compare
 BEND_POINTS_A = [15e-9, 35e-9]
 MISMATCH_SEEDS = range(1, 21)
@@ -280,6 +284,141 @@ rtop tp vcm 1e10
 {control}"""
 
 
+def standard_cells():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise BenchError(f"the kit's standard cells are missing: {path}")
+    return path
+
+
+def frame_ready_us(frame):
+    """DVALID of a frame: the first frame starts 4.5 us after the bench's start, and DVALID rises at cycle 48."""
+    return 52.5 + 50 * frame
+
+
+def sar_deck(header, netlist, vdd, inputs):
+    """The transistor SAR converting VCM for ZERO and then each input once, driven as in the adc_dc bench.
+
+    The controller converts from the first frame, so frame 0 is the zero conversion and frame k + 1 converts
+    input k. Each input is applied while the frame before it converts, so the bottom plates start from the
+    last code as they do in the channel."""
+    if not ADC_CONTROLLER.is_file():
+        raise BenchError(f"{ADC_CONTROLLER} is missing: run make first")
+    vcm = vdd / 2
+    points = [f"0 {inputs[0]:.9f}"]
+    for index in range(1, len(inputs)):
+        start = frame_ready_us(index) - 6.5
+        points.append(f"{start:g}u {inputs[index - 1]:.9f} {start + 1:g}u {inputs[index]:.9f}")
+    stop = frame_ready_us(len(inputs)) + 1
+    readings = len(inputs) + 1
+    return f"""orgel-pore model parameters: transistor SAR conversions
+
+.include {header}
+.include {netlist}
+.include {standard_cells()}
+
+* SUPPLY AND REFERENCES
+vvdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 0.5
+cvdd vdd 0 100p
+vvcm vcm_s 0 {vcm}
+rvcm vcm_s vcm 1k
+cvcm vcm 0 20p
+vvrp vrp_s 0 {vcm + SPAN_V / 2}
+rvrp vrp_s vrefp 1k
+cvrp vrefp 0 20p
+vvrn vrn_s 0 {vcm - SPAN_V / 2}
+rvrn vrn_s vrefn 1k
+cvrn vrefn 0 20p
+
+* INPUT
+vin in_s 0 pwl({' '.join(points)})
+rin in_s vin 10k
+cin vin 0 4p
+
+* CLOCKS AND RESET
+vclk clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclk clk_s clk_sar 50
+vchop chop_s 0 pulse(0 {vdd} 4.502u 1n 1n 4.999u 10u)
+rchop chop_s clk_chop 50
+vrst rst_s 0 pwl(0 0 2.2u 0 2.21u {vdd})
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* CONTROLLER, MANUAL MODE
+.model tocontrol adc_bridge(in_low={vcm} in_high={vcm} rise_delay=0.1n fall_delay=0.1n)
+.model fromcontrol dac_bridge(out_low=0 out_high={vdd} out_undef={vcm} t_rise=0.5n t_fall=0.5n)
+.model probe dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n)
+.model control d_cosim simulation="ivlng" sim_args=["{ADC_CONTROLLER}"] delay=1n
+ain [clk_sar clk_chop rst_s comp high low low low low low low low low low]
++ [clk_d chop_d rstn_d comp_d manual_d tin0 tin1 tin2 cin0 cin1 cin2 cin3 cin4 cin5] tocontrol
+actrl [cin5 cin4 cin3 cin2 cin1 cin0 tin2 tin1 tin0 manual_d comp_d rstn_d chop_d clk_d]
++ [b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 top track muxv tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
++ cal_fail cal_done code5 code4 code3 code2 code1 code0 trim2 trim1 trim0
++ zero9 zero8 zero7 zero6 zero5 zero4 zero3 zero2 zero1 zero0 dvalid
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] control
+aout [muxv track top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9]
++ [muxv_a track_a top_a b0_a b1_a b2_a b3_a b4_a b5_a b6_a b7_a b8_a b9_a] fromcontrol
+aprobe [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid]
++ [dout0_p dout1_p dout2_p dout3_p dout4_p dout5_p dout6_p dout7_p dout8_p dout9_p dvalid_p] probe
+
+* KIT CELLS AND GATED COMPARATOR CLOCK, AS IN AFE
+xbmux muxv_k muxv_a vdd 0 sg13g2_buf_1
+xbtrk track_k track_a vdd 0 sg13g2_buf_1
+xbtop top_k top_a vdd 0 sg13g2_buf_1
+{chr(10).join(f"xbb{bit} b{bit}_k b{bit}_a vdd 0 sg13g2_buf_1" for bit in range(CDAC_BITS))}
+xbcmp comp cmp_out vdd 0 sg13g2_buf_1
+xgclk clk_cmp clk_sar track_a vdd 0 sg13g2_nor2_1
+xwclk clk_cmp 0 cparasitic c=10f
+
+* ADC
+xcdac vin vcm vrefp vrefn muxv_k track_k top_k {' '.join(f"b{bit}_k" for bit in range(CDAC_BITS))} tp vdd 0 sar_cdac
+xcmp vcm tp clk_cmp cmp_out vdd 0 comparator
+
+.ic v(tp)={vcm}
+.tran 0.5u {stop:g}u
+
+.control
+set noaskquit
+* xtrtol and the rest as in adc_dc, where a looser truncation let a settled latch flip within one step
+set xtrtol=1
+save v(dvalid_p) {' '.join(f"v(dout{bit}_p)" for bit in range(CDAC_BITS))}
+run
+let tlast = time[length(time) - 1]
+if tlast < {stop - 0.001:g}e-6
+  echo error: the transient stopped at $&tlast s
+end
+let dout = {' + '.join(f"{2 ** bit}*v(dout{bit}_p)" for bit in range(CDAC_BITS))}
+let reading = 1
+while reading le {readings}
+  let tready = -1
+  let code = -1
+  meas tran tready when v(dvalid_p)=0.5 rise=$&reading
+  if tready > 0
+    let tread = tready + 0.5e-6
+    meas tran code find dout at=$&tread
+  end
+  let frame = reading - 1
+  echo conversion$&frame = $&code
+  let reading = reading + 1
+end
+quit
+.endc
+.end
+"""
+
+
+def sar_codes(values, count, source):
+    """Codes of the zero conversion and of every input, each a whole code inside the range."""
+    codes = []
+    for frame in range(count + 1):
+        code = need(values, f"conversion{frame}", source)
+        if code < 0 or code > 1023 or abs(code - round(code)) > 1e-3:
+            raise BenchError(f"{source}: conversion {frame} read {code}, not a code")
+        codes.append(int(round(code)))
+    return codes
+
+
 def mismatch_header(header_text, seed):
     """The run's header with the kit's mismatch sections and a fixed seed."""
     text = re.sub(r"^(\.lib\s+\S+corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)$", r"\1\2_mismatch",
@@ -294,12 +433,12 @@ def mismatch_header(header_text, seed):
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def ngspice(deck_text, name, folder):
+def ngspice(deck_text, name, folder, timeout=600):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True, timeout=timeout)
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|timestep too small|no convergence", line, re.IGNORECASE)]
@@ -459,7 +598,7 @@ def at_temperature(env, temp, folder):
     return path
 
 
-def block_parameters(env, header, folder, tag, mismatch=True):
+def block_parameters(env, header, folder, tag, mismatch=True, convert=False):
     """Every parameter of the model from block simulations with this header, and what the figures need beside."""
     vdd = env["vdd"]
     vcm = vdd / 2
@@ -514,6 +653,13 @@ def block_parameters(env, header, folder, tag, mismatch=True):
     extra = {"trim": trim, "step_codes": step_codes,
              "transfer_v": [sum(need(blocks, f"transfer_phase{phase}_point{index}_v", source)
                                 for phase in (1, 2)) / 2 for index in range(len(TRANSFER_POINTS_A))]}
+
+    # the TIA's static outputs through the transistor SAR
+    if convert:
+        inputs = [extra["transfer_v"][index] for index in CONVERTED_POINTS]
+        codes = sar_codes(ngspice(sar_deck(header, env["netlist"], vdd, inputs), f"sar{tag}", folder, timeout=1800),
+                          len(inputs), f"sar{tag}")
+        extra["sar_zero"], extra["sar_codes"] = codes[0], codes[1:]
 
     # mismatch: chopped offset, first-stage offset and carry steps of every sample
     chopped, unchopped, samples = [], [], []
@@ -602,38 +748,52 @@ def residual_figures(output):
     }
 
 
+def worst_of(pairs):
+    """Signed difference of largest magnitude, model less transistors, over [(transistor, model)]."""
+    worst = 0
+    for transistor, model in pairs:
+        if abs(model - transistor) > abs(worst):
+            worst = model - transistor
+    return worst
+
+
 def transfer_figures(output, params, extra):
+    """Model codes against the transistor SAR's, ZERO first, and the model's TIA against the transistor TIA's static
+    output, both converted by the model's own SAR."""
     points = {int(line["point"]): line for line in map(fields, (l for l in output.splitlines()
                                                                 if l.startswith("transfer ")))}
     if sorted(points) != list(range(len(TRANSFER_POINTS_A))):
         raise BenchError(f"transfer_tb reported points {sorted(points)}")
+    for line in points.values():
+        if int(line["trim"]) != extra["trim"]:
+            raise BenchError(f"the model ran at trim {line['trim']:.0f}, the transistors at {extra['trim']}")
+    zeros = {int(line["zero"]) for line in points.values()}
+    if len(zeros) != 1:
+        raise BenchError(f"the model's lanes read different ZERO codes {sorted(zeros)}")
+
+    rows = [("ZERO", extra["sar_zero"], zeros.pop())]
+    for index, transistor in zip(CONVERTED_POINTS, extra["sar_codes"]):
+        rows.append((f"{TRANSFER_POINTS_A[index] * 1e9:+.0f} nA", transistor, int(points[index]["code"])))
+
     vcm = params["vdd"] / 2
     shares = [params[f"cdac_share_{bit}"] for bit in range(CDAC_BITS)]
-    worst = 0.0
-    rows = []
-    for index, volts in enumerate(extra["transfer_v"]):
-        transistor = sar_code(volts, shares, params["cdac_dummy_share"], vcm + SPAN_V / 2, vcm - SPAN_V / 2)
-        model = int(points[index]["code"])
-        if int(points[index]["trim"]) != extra["trim"]:
-            raise BenchError(f"the model ran at trim {points[index]['trim']}, the transistors at {extra['trim']}")
-        error = model - transistor
-        rows.append((TRANSFER_POINTS_A[index], transistor, model))
-        if abs(error) > abs(worst):
-            worst = error
-    return worst, rows
+    tia = [(sar_code(volts, shares, params["cdac_dummy_share"], vcm + SPAN_V / 2, vcm - SPAN_V / 2,
+                     params["comparator_offset_v"]), int(points[index]["code"]))
+           for index, volts in enumerate(extra["transfer_v"])]
+    return worst_of((transistor, model) for _, transistor, model in rows), rows, worst_of(tia)
 
 
 def model_command(env):
     folder = env["folder"]
-    params, extra = block_parameters(env, env["header"], folder, "")
+    params, extra = block_parameters(env, env["header"], folder, "", convert=True)
     path = write_parameters(params, folder / "model_parameters.txt")
 
     residual = residual_figures(run_model("residual_tb", folder, f"+parameters={path}"))
-    worst, rows = transfer_figures(run_model("transfer_tb", folder, f"+parameters={path}", f"+trim={extra['trim']}"),
-                                   params, extra)
+    worst, rows, tia_worst = transfer_figures(run_model("transfer_tb", folder, f"+parameters={path}",
+                                                        f"+trim={extra['trim']}"), params, extra)
 
-    for current, transistor, model in rows:
-        print(f"transfer {current * 1e9:+.0f} nA: transistors {transistor}, model {model}")
+    for point, transistor, model in rows:
+        print(f"transfer {point}: transistor SAR {transistor}, model {model}")
     print(f"trim_code = {extra['trim']}")
     print(f"code32_step_codes = {extra['step_codes']}")
     print(f"rf_trim_mohm = {params['rf_ohm_%d' % extra['trim']] / 1e6:.4f}")
@@ -649,6 +809,7 @@ def model_command(env):
     print(f"residual_min_na = {residual['residual_min_na']:.4f}")
     print(f"residual_worst_baseline_na = {residual['residual_worst_baseline_na']:.2f}")
     print(f"residual_na = {residual['residual_na']:.4f}")
+    print(f"tia_transfer_error_lsb = {tia_worst}")
     print(f"dc_error_lsb = {worst}")
     return 0
 
