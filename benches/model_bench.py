@@ -32,6 +32,10 @@ RF_PROBE_A = 4e-9
 TRANSFER_POINTS_A = [-40e-9, -30e-9, -20e-9, -10e-9, 0.0, 10e-9, 20e-9, 30e-9, 40e-9]
 # Points of that sweep that the transistor SAR converts, beside VCM for ZERO
 CONVERTED_POINTS = [0, 4, 8]
+# Inputs about VCM, a quarter LSB apart, whose codes place the SAR's own offset within a quarter LSB
+OFFSET_STEPS_LSB = [0.0, 0.25, 0.5, 0.75]
+OFFSET_SEARCH_V = 50e-3
+OFFSET_GRID_V = 5e-6
 # The bend of the static transfer is fitted at currents that the transfer row does not compare
 BEND_POINTS_A = [15e-9, 35e-9]
 MISMATCH_SEEDS = range(1, 21)
@@ -419,6 +423,26 @@ def sar_codes(values, count, source):
     return codes
 
 
+def sar_offset(conversions, params, vcm):
+    """Comparator offset on the top plate, as the model applies it, that gives every conversion its code.
+
+    Each code confines the offset to about one LSB; inputs a quarter LSB apart narrow that to a quarter, and the
+    middle of what remains is taken. [(input, code)] that no single offset explains fail."""
+    shares = [params[f"cdac_share_{bit}"] for bit in range(CDAC_BITS)]
+    steps = int(OFFSET_SEARCH_V / OFFSET_GRID_V)
+    fitting = [step * OFFSET_GRID_V for step in range(-steps, steps + 1)
+               if all(sar_code(volts, shares, params["cdac_dummy_share"], vcm + SPAN_V / 2, vcm - SPAN_V / 2,
+                               step * OFFSET_GRID_V) == code for volts, code in conversions)]
+    if not fitting:
+        raise BenchError(f"no comparator offset within +-{OFFSET_SEARCH_V * 1e3:g} mV gives the SAR's codes "
+                         + ", ".join(f"{code} at {volts:.6f} V" for volts, code in conversions))
+    if len(fitting) != round((fitting[-1] - fitting[0]) / OFFSET_GRID_V) + 1:
+        raise BenchError("the offsets that give the SAR's codes are not one interval")
+    if max(abs(fitting[0]), abs(fitting[-1])) >= OFFSET_SEARCH_V:
+        raise BenchError("the SAR's codes reach the edge of the offset search")
+    return (fitting[0] + fitting[-1]) / 2, fitting[-1] - fitting[0]
+
+
 def mismatch_header(header_text, seed):
     """The run's header with the kit's mismatch sections and a fixed seed."""
     text = re.sub(r"^(\.lib\s+\S+corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)$", r"\1\2_mismatch",
@@ -644,22 +668,24 @@ def block_parameters(env, header, folder, tag, mismatch=True, convert=False):
     kelvin = header_temperature(header) + 273.15
     top = 1025 * CDAC_UNIT_F / array
     params["sampling_noise_v"] = math.sqrt(BOLTZMANN * kelvin / top) / array
-    params["comparator_offset_v"] = 0.0
+
+    # SAR offset from transistor conversions about VCM, then the TIA's static outputs for the transfer row
+    transfer = [sum(need(blocks, f"transfer_phase{phase}_point{index}_v", source) for phase in (1, 2)) / 2
+                for index in range(len(TRANSFER_POINTS_A))]
+    inputs = [vcm + step * LSB_V for step in OFFSET_STEPS_LSB]
+    if convert:
+        inputs += [transfer[index] for index in CONVERTED_POINTS]
+    codes = sar_codes(ngspice(sar_deck(header, env["netlist"], vdd, inputs), f"sar{tag}", folder, timeout=1800),
+                      len(inputs), f"sar{tag}")
+    count = len(OFFSET_STEPS_LSB)
+    params["comparator_offset_v"], window = sar_offset(list(zip(inputs[:count], codes[1:count + 1])), params, vcm)
     params["comparator_offset_sigma_v"] = math.sqrt(2) * NMOS_AVT / math.sqrt(COMPARATOR_PAIR_UM2)
     params["comparator_noise_v"] = COMPARATOR_NOISE_V[env["corner"]] if env["corner"] in COMPARATOR_NOISE_V \
         else max(COMPARATOR_NOISE_V.values())
     params["tia_noise_v"] = need(blocks, "output_noise_v", source)
 
-    extra = {"trim": trim, "step_codes": step_codes,
-             "transfer_v": [sum(need(blocks, f"transfer_phase{phase}_point{index}_v", source)
-                                for phase in (1, 2)) / 2 for index in range(len(TRANSFER_POINTS_A))]}
-
-    # the TIA's static outputs through the transistor SAR
-    if convert:
-        inputs = [extra["transfer_v"][index] for index in CONVERTED_POINTS]
-        codes = sar_codes(ngspice(sar_deck(header, env["netlist"], vdd, inputs), f"sar{tag}", folder, timeout=1800),
-                          len(inputs), f"sar{tag}")
-        extra["sar_zero"], extra["sar_codes"] = codes[0], codes[1:]
+    extra = {"trim": trim, "step_codes": step_codes, "transfer_v": transfer, "offset_window_v": window,
+             "offset_codes": codes[1:count + 1], "sar_zero": codes[0], "sar_codes": codes[count + 1:]}
 
     # mismatch: chopped offset, first-stage offset and carry steps of every sample
     chopped, unchopped, samples = [], [], []
@@ -792,8 +818,12 @@ def model_command(env):
     worst, rows, tia_worst = transfer_figures(run_model("transfer_tb", folder, f"+parameters={path}",
                                                         f"+trim={extra['trim']}"), params, extra)
 
+    steps = ", ".join(f"{code} at +{step:g}" for step, code in zip(OFFSET_STEPS_LSB, extra["offset_codes"]))
+    print(f"SAR offset conversions (LSB above VCM): {steps}")
     for point, transistor, model in rows:
         print(f"transfer {point}: transistor SAR {transistor}, model {model}")
+    print(f"comparator_offset_mv = {params['comparator_offset_v'] * 1e3:.4f}")
+    print(f"comparator_offset_window_mv = {extra['offset_window_v'] * 1e3:.4f}")
     print(f"trim_code = {extra['trim']}")
     print(f"code32_step_codes = {extra['step_codes']}")
     print(f"rf_trim_mohm = {params['rf_ohm_%d' % extra['trim']] / 1e6:.4f}")

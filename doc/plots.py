@@ -322,7 +322,9 @@ def plot_dc_transfer(spec, out, args):
             index = min(range(len(currents)), key=lambda i: abs(currents[i] - current))
             if abs(currents[index] - current) > 1e-12:
                 raise PlotError(f"the tia_gain rerun at {corner} has no point at {current * 1e9:.0f} nA")
-            transistor = model_bench.sar_code(volts[index], shares, params["cdac_dummy_share"], vcm + SPAN_V / 2, vcm - SPAN_V / 2)
+            # the transistor TIA's output through the model's SAR, offset included, so only the TIAs differ
+            transistor = model_bench.sar_code(volts[index], shares, params["cdac_dummy_share"], vcm + SPAN_V / 2,
+                                              vcm - SPAN_V / 2, params["comparator_offset_v"])
             codes.append(model_code - transistor)
             lsb.append((sampled - volts[index]) / LSB_V)
         source = "model bench" if corner not in args.model_parameters else parameters.name

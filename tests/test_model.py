@@ -192,6 +192,82 @@ def test_sar_code_is_the_floor_of_the_input():
         assert model_bench.sar_code(volts, shares, ARRAY_SHARE / 1025, 1.0, 0.2) == code
 
 
+def test_sar_offset_recovers_a_known_offset():
+    shares = [ARRAY_SHARE * 2 ** bit / 1025 for bit in range(10)]
+    params = ideal_parameters()
+    for offset in (1.3e-3, -0.45e-3):
+        inputs = [0.6 + step * LSB for step in model_bench.OFFSET_STEPS_LSB]
+        conversions = [(volts, model_bench.sar_code(volts, shares, ARRAY_SHARE / 1025, 1.0, 0.2, offset))
+                       for volts in inputs]
+        found, window = model_bench.sar_offset(conversions, params, 0.6)
+        # four inputs a quarter LSB apart leave a quarter LSB on the top plate, which holds the true offset
+        assert window == pytest.approx(ARRAY_SHARE * LSB / 4, abs=2 * model_bench.OFFSET_GRID_V)
+        assert abs(found - offset) <= window / 2 + model_bench.OFFSET_GRID_V
+
+
+def test_sar_offset_refuses_codes_that_no_offset_gives():
+    conversions = [(0.6, 514), (0.6 + LSB / 4, 520)]
+    with pytest.raises(model_bench.BenchError, match="no comparator offset"):
+        model_bench.sar_offset(conversions, ideal_parameters(), 0.6)
+
+
+def test_sar_codes_refuse_missing_and_broken_readings():
+    values = {"conversion0": 514.0, "conversion1": 911.0}
+    assert model_bench.sar_codes(values, 1, "sar") == [514, 911]
+    with pytest.raises(model_bench.BenchError, match="conversion2"):
+        model_bench.sar_codes(values, 2, "sar")
+    with pytest.raises(model_bench.BenchError, match="not a code"):
+        model_bench.sar_codes({"conversion0": 514.0, "conversion1": 910.5}, 1, "sar")
+    with pytest.raises(model_bench.BenchError, match="not a code"):
+        model_bench.sar_codes({"conversion0": -1.0, "conversion1": 910.0}, 1, "sar")
+
+
+def test_worst_of_keeps_the_sign_in_both_orders():
+    assert model_bench.worst_of([(511, 509), (514, 515)]) == -2
+    assert model_bench.worst_of([(514, 515), (511, 509)]) == -2
+    assert model_bench.worst_of([(117, 118), (911, 910)]) == 1
+
+
+def read_case(path):
+    case = {}
+    for line in path.read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, *values = line.split()
+            case[name] = [float(value) for value in values]
+    return case
+
+
+def test_model_agreement_case_at_typical(tmp_path):
+    """The transistor SAR reads ZERO 514 at typical: the model without the SAR's offset reads 2 to 3 codes low, and
+    with the offset fitted from the conversions about VCM it agrees."""
+    case = read_case(ROOT / "tests" / "cases" / "model_agreement_typical.txt")
+    params = {name: float(value) for name, value in
+              (line.split() for line in (ROOT / "tests" / "cases" / "logic_typical_parameters.txt").read_text()
+               .splitlines() if not line.startswith("#"))}
+    extra = {"trim": 2, "transfer_v": case["transfer_v"], "sar_zero": int(case["zero_code"][0]),
+             "sar_codes": [int(code) for code in case["converted_code"]]}
+
+    def agreement(offset, name):
+        run = dict(params, comparator_offset_v=offset)
+        path = model_bench.write_parameters(run, tmp_path / name)
+        result = run_testbench("transfer_tb", tmp_path, f"+parameters={path}", "+trim=2")
+        assert result.returncode == 0, result.stdout + result.stderr
+        return model_bench.transfer_figures(result.stdout, run, extra)
+
+    worst, rows, _ = agreement(0.0, "typed_zero.txt")
+    assert worst == -3
+    assert rows[0] == ("ZERO", 514, 512)
+
+    offset, window = model_bench.sar_offset(list(zip(case["offset_input_v"], map(int, case["offset_code"]))),
+                                            params, params["vdd"] / 2)
+    # the model bench's own figure at typical
+    assert offset == pytest.approx(2.2e-3, abs=1e-6)
+    assert window == pytest.approx(0.19e-3, abs=1e-6)
+    worst, rows, tia = agreement(offset, "fitted.txt")
+    assert worst == 1 and tia == 0
+    assert [row[2] for row in rows] == [514, 911, 514, 118]
+
+
 def test_sine_fit_of_an_ideal_quantizer():
     amplitude = 10 ** (-1 / 20) * 512
     codes = [math.floor(512 + amplitude * math.sin(2 * math.pi * 41 * n / 4096)) for n in range(4096)]
