@@ -194,20 +194,20 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - within +-0.5
      - 0.276
      - 0.276
-     - 0.391 (fast)
-     - ``model``, model (model notes)
-   * - model against transistors, DC transfer at +-40 nA (LSB)
+     - 0.410 (fast)
+     - ``model``, model, ``signoff sim`` of b0a84a3 (model notes)
+   * - model against transistors, ZERO and DC transfer at -40, 0 and +40 nA (LSB)
      - within +-2
-     - 0
-     - 0
-     - 1 (fast)
-     - ``model``, model and extracted TIA (model notes)
+     - -1 (fast)
+     - 1
+     - 1
+     - ``model``, model against the extracted TIA converted by the schematic SAR, ``signoff sim`` of b0a84a3 (model notes)
    * - SNDR, 200 Hz at -1 dBFS (dB), stretch
      - at least 55
-     - 52.03 (slow)
+     - 52.06 (slow)
      - 56.61
      - 56.61
-     - ``model_sndr``, model, noise from .noise
+     - ``model_sndr``, model, noise from .noise, ``signoff sim`` of b0a84a3
    * - residual baseline, whole channel (nA)
      - within +-0.5
      -
@@ -437,7 +437,7 @@ What is not met
      - Best figure and run
    * - SNDR, 200 Hz at -1 dBFS, stretch
      - at least 55 dB
-     - 56.61 dB at typical, 52.03 dB at slow, where the transfer bends near the low rail (``model_sndr``, model, CI's run of 867d042)
+     - 56.61 dB at typical, 52.06 dB at slow, where the transfer bends near the low rail (``model_sndr``, model, ``signoff sim`` of b0a84a3)
    * - noise at DAC code 30
      - aim 5 pArms
      - 6.46 pArms at fast, 7.07 at slow (``tia_noise``, extracted TIA)

@@ -80,8 +80,13 @@ Parameters
    * - ``sampling_noise_v``
      - kT/C of the array at the corner's temperature, input-referred
      - the unit's drawn capacitance (3.25 fF) and the measured array share
-   * - ``comparator_offset_v``, ``comparator_offset_sigma_v``
-     - nominal offset (0) and sigma, sqrt(2) x 3.9 mV um / sqrt(1 um x 0.26 um) = 10.8 mV
+   * - ``comparator_offset_v``
+     - the SAR's own offset on the top plate (comparator and top-plate sampling together), the middle of the offsets
+       that give the model's SAR the transistor codes of four inputs a quarter LSB apart about VCM
+     - transient conversions of the schematic sar_cdac and comparator with the kit's buffers and the controller,
+       driven as in ``adc_dc``
+   * - ``comparator_offset_sigma_v``
+     - sigma of the comparator's offset, sqrt(2) x 3.9 mV um / sqrt(1 um x 0.26 um) = 10.8 mV
      - the kit's mismatch coefficient; the zero conversion removes it
    * - ``comparator_noise_v``
      - 0.118, 0.078 and 0.147 mVrms at typical, slow and fast
@@ -99,12 +104,16 @@ Benches
   the final CODE, the current left at IN. The figure is the residual of largest magnitude. Calibrations that end in
   CAL_FAIL are counted as ``calibration_failures`` beside it.
 - ``model/transfer_tb.sv`` converts nine pore currents from -40 to +40 nA in manual mode with TRIM at the trim that the
-  controller's rule picks and CODE at 0, noise off. The transistor side is the same front end's ``.dc`` output at the
-  same currents, the mean of the two static chopper phases, converted by the cap DAC's simulated shares. The figure
-  is the code difference of largest magnitude.
+  controller's rule picks and CODE at 0, noise off. On the transistor side the same front end's ``.dc`` output at
+  -40, 0 and +40 nA, the mean of the two static chopper phases, is converted by the schematic SAR in the transient
+  that measures the SAR's offset, after its conversion of VCM for ZERO. The figure ``dc_error_lsb`` is the code
+  difference of largest magnitude over ZERO and the three currents. Beside it, ``tia_transfer_error_lsb`` compares
+  all nine model codes with the transistor TIA's output converted by the model's own SAR, which tells the two TIAs
+  apart from the two SARs.
 
-No transistor-level SAR conversion runs in the ``model`` bench: one conversion costs about a minute of processor time
-(``adc_dc``), so the ADC side of the transistor transfer is the cap DAC's ``.ac`` shares and not a converted code.
+The SAR transient costs about 30 CPU-seconds a conversion. The ``model`` bench runs eight conversions, which take it
+past its aim of 5 CPU-minutes, and the ``model_sndr`` and ``model_temperature`` runs five (ZERO and the four offset
+inputs).
 
 ``model_sndr`` (stretch row ``sndr``) runs ``model/sndr_tb.sv``: a 200.2 Hz sine (41 cycles in 4096 samples at
 20 kS/s, coherent) of -1 dBFS at the ADC, that is 0.357 V over Rf, with every noise source on. The SNDR comes from a
@@ -118,8 +127,9 @@ and then reads the channel with the parameters of a temperature 25 K and 50 K aw
 Results
 -------
 
-Figures from ``signoff sim signoff/orgel_pore.toml BENCH --corner CORNER``, from the model with parameters from the
-extracted TIA core and the schematics of the other blocks.
+Figures from ``signoff sim signoff/orgel_pore.toml BENCH --corner CORNER`` runs of the ``model`` and ``model_sndr``
+benches of b0a84a3, from the model with parameters from the extracted TIA core and the schematics of the other
+blocks.
 
 .. list-table::
    :header-rows: 1
@@ -132,18 +142,38 @@ extracted TIA core and the schematics of the other blocks.
    * - residual after calibration (nA), worst of 244
      - -0.5 to 0.5
      - 0.276 (-0.224 to 0.276)
-     - 0.354 (-0.286 to 0.354)
-     - 0.391 (-0.359 to 0.391)
-   * - model against transistors, DC transfer (LSB), 9 currents
+     - 0.343 (-0.286 to 0.343)
+     - 0.410 (-0.359 to 0.410)
+   * - model against transistor SAR, ZERO and -40, 0, +40 nA (LSB)
      - -2 to 2
+     - 1
+     - 1
+     - -1
+   * - transistor SAR codes of ZERO, -40, 0 and +40 nA
+     -
+     - 514, 911, 514, 117
+     - 513, 944, 513, 85
+     - 515, 903, 515, 127
+   * - model codes of the same
+     -
+     - 514, 911, 514, 118
+     - 513, 944, 513, 86
+     - 515, 902, 515, 127
+   * - SAR offset on the top plate (mV), width of what the codes leave (mV)
+     -
+     - 2.200, 0.190
+     - 1.433, 0.185
+     - 2.775, 0.190
+   * - model's TIA against the transistor TIA, 9 currents (LSB)
+     -
      - 0
      - 0
      - 1
    * - SNDR, 200 Hz at -1 dBFS (dB)
      - at least 55 (stretch)
-     - 56.69
-     - 52.08
-     - 56.27
+     - 56.61
+     - 52.06
+     - 56.18
    * - SNDR that noise alone allows, and with an ideal quantiser (dB)
      -
      - 58.65, 56.65
@@ -171,9 +201,14 @@ extracted TIA core and the schematics of the other blocks.
      - 16.57, 0.030
    * - processor time of the ``model`` bench (min)
      - aim 5
-     - 2.4
+     - 5.5
+     - 5.7
+     - 5.5
+   * - processor time of the ``model_sndr`` bench (min)
+     -
+     - 3.3
+     - 3.4
      - 3.1
-     - 2.7
 
 The TIA's output noise from ``.noise`` (0.27 to 0.29 mVrms from 10 Hz to 1 MHz) is that of the unchopped circuit, so
 it holds the amplifier's flicker noise, which chopping removes. It dominates the noise-only SNDR. The slow figure
@@ -181,8 +216,8 @@ misses the stretch row through the bend of the transfer (design notes).
 
 With bits 4 and 5 of the DAC on each other's code lines (``tests/faults/dac_bit_lines_swapped.patch``) the model at
 typical reads a code-32 current of 8.12 nA, trims to 7 (12.0 Mohm), and leaves baselines from 8 nA up over-cancelled,
-with a worst residual of -8.56 nA, so ``baseline_residual`` fails. The transfer row still agrees (1 LSB), because the
-transistors and the model share the swapped bits.
+with a worst residual of -8.56 nA, so ``baseline_residual`` fails. These fault figures come from an earlier run of
+the bench, made before it converted through the transistor SAR.
 
 Temperature
 ~~~~~~~~~~~
