@@ -236,6 +236,12 @@ The landed channel was read again, with short reruns of its decks.
      - Failing case
      - Fix
      - Covered by
+   * - R3-2
+     - high
+     - The documents gave the offset row as met, though its fast samples fail, and a DAC-reference start-up figure
+       (800 us at slow) too short to design by.
+     - Both corrected. The row now runs at typical and fast.
+     - ``tia_offset`` at fast (pending), row ``offset_typical``
    * - R3-9
      - medium
      - The model lacked the transistor SAR's 2.5 LSB offset and read -3 LSB at typical, unseen because the row never
