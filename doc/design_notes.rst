@@ -617,3 +617,14 @@ Real-number model and its bench
   second harmonic (about 0.7 mV) sets the figure. Noise and an ideal quantiser alone allow 56.4 dB there. The bend
   terms are fitted up to +-35 nA and extrapolated to 42 nA. No fix is made yet: the output stage would need more
   headroom at the low supply. The row is a stretch row and stays listed in ``signoff/pending``.
+- **The model read 2 to 3 codes below the transistor SAR at typical.** Its comparator offset was typed as 0, and the
+  transistor SAR converts VCM as 514 or 515, not 512: the comparator and the top-plate sampling together place its
+  threshold about 2.5 LSB from VCM. The ``model_agreement`` row compared the model with the transistor TIA's output
+  converted by the model's own SAR, so the transistor SAR never entered it. The bench now converts VCM for ZERO and
+  -40, 0 and +40 nA through the schematic SAR and controller, and takes the offset from four conversions a quarter
+  LSB apart about VCM (2.200, 1.433 and 2.775 mV at typical, slow and fast). Before the offset was fitted the row read
+  -3 LSB at typical; after it, 1, 1 and -1 LSB (model notes).
+- **The controller's testbench missed a manual-mode code with the SAR offset in its parameters.** Its expected codes
+  carry no comparator offset, so with 2.2 mV in the typical parameter file the run code of TRIM 5, CODE 17 read 562
+  against 559.9, 0.1 LSB outside its 2-code tolerance. The testbench keeps a parameter file with a zero offset, which
+  its header and the testbench notes state.
