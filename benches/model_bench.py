@@ -62,6 +62,20 @@ class BenchError(Exception):
 
 # DECKS
 
+def references(vcm):
+    """VCM, VREFP and VREFN, each through 1 kohm with 20 pF at the block."""
+    return f"""vvcm vcm_s 0 {vcm}
+rvcm vcm_s vcm 1k
+cvcm vcm 0 20p
+vvrp vrp_s 0 {vcm + SPAN_V / 2}
+rvrp vrp_s vrefp 1k
+cvrp vrefp 0 20p
+vvrn vrn_s 0 {vcm - SPAN_V / 2}
+rvrn vrn_s vrefn 1k
+cvrn vrefn 0 20p
+"""
+
+
 def front_end(header, netlist, title, vdd, load=True):
     """The TIA, its bias, the baseline DAC behind an ammeter and the tracking cap DAC as its load, all static.
 
@@ -82,16 +96,7 @@ def front_end(header, netlist, title, vdd, load=True):
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 2
 cvdd vdd 0 1n
-vvcm vcm_s 0 {vcm}
-rvcm vcm_s vcm 1k
-cvcm vcm 0 20p
-vvrp vrp_s 0 {vcm + SPAN_V / 2}
-rvrp vrp_s vrefp 1k
-cvrp vrefp 0 20p
-vvrn vrn_s 0 {vcm - SPAN_V / 2}
-rvrn vrn_s vrefn 1k
-cvrn vrefn 0 20p
-ibias vdd ibias 1u
+{references(vcm)}ibias vdd ibias 1u
 rbias vdd ibias 100meg
 
 * PORE AND TEST CURRENT
@@ -325,16 +330,7 @@ def sar_deck(header, netlist, vdd, inputs):
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 0.5
 cvdd vdd 0 100p
-vvcm vcm_s 0 {vcm}
-rvcm vcm_s vcm 1k
-cvcm vcm 0 20p
-vvrp vrp_s 0 {vcm + SPAN_V / 2}
-rvrp vrp_s vrefp 1k
-cvrp vrefp 0 20p
-vvrn vrn_s 0 {vcm - SPAN_V / 2}
-rvrn vrn_s vrefn 1k
-cvrn vrefn 0 20p
-
+{references(vcm)}
 * INPUT
 vin in_s 0 pwl({' '.join(points)})
 rin in_s vin 10k
