@@ -311,8 +311,6 @@ def sar_deck(header, netlist, vdd, inputs):
     The controller converts from the first frame, so frame 0 is the zero conversion and frame k + 1 converts
     input k. Each input is applied while the frame before it converts, so the bottom plates start from the
     last code as they do in the channel."""
-    if not ADC_CONTROLLER.is_file():
-        raise BenchError(f"{ADC_CONTROLLER} is missing: run make first")
     vcm = vdd / 2
     points = [f"0 {inputs[0]:.9f}"]
     for index in range(1, len(inputs)):
@@ -349,7 +347,7 @@ vlow low 0 0
 .model tocontrol adc_bridge(in_low={vcm} in_high={vcm} rise_delay=0.1n fall_delay=0.1n)
 .model fromcontrol dac_bridge(out_low=0 out_high={vdd} out_undef={vcm} t_rise=0.5n t_fall=0.5n)
 .model probe dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n)
-.model control d_cosim simulation="ivlng" sim_args=["{ADC_CONTROLLER}"] delay=1n
+.model control d_cosim simulation="ivlng" sim_args=["./{ADC_CONTROLLER.name}"] delay=1n
 ain [clk_sar clk_chop rst_s comp high low low low low low low low low low]
 + [clk_d chop_d rstn_d comp_d manual_d tin0 tin1 tin2 cin0 cin1 cin2 cin3 cin4 cin5] tocontrol
 actrl [cin5 cin4 cin3 cin2 cin1 cin0 tin2 tin1 tin0 manual_d comp_d rstn_d chop_d clk_d]
@@ -671,6 +669,10 @@ def block_parameters(env, header, folder, tag, mismatch=True, convert=False):
     inputs = [vcm + step * LSB_V for step in OFFSET_STEPS_LSB]
     if convert:
         inputs += [transfer[index] for index in CONVERTED_POINTS]
+    # ngspice lowercases a model's string parameters, so the controller image is copied beside the deck
+    if not ADC_CONTROLLER.is_file():
+        raise BenchError(f"{ADC_CONTROLLER} is missing: run make first")
+    shutil.copy(ADC_CONTROLLER, folder / ADC_CONTROLLER.name)
     codes = sar_codes(ngspice(sar_deck(header, env["netlist"], vdd, inputs), f"sar{tag}", folder, timeout=1800),
                       len(inputs), f"sar{tag}")
     count = len(OFFSET_STEPS_LSB)

@@ -222,6 +222,14 @@ def test_sar_codes_refuse_missing_and_broken_readings():
         model_bench.sar_codes({"conversion0": -1.0, "conversion1": 910.0}, 1, "sar")
 
 
+def test_sar_deck_names_the_controller_beside_it():
+    # ngspice lowercases string parameters, so an absolute path with capitals would not be found
+    deck = model_bench.sar_deck("/Run/Header.spice", "/Run/Netlist.spice", 1.2, [0.6, 0.9])
+    assert 'sim_args=["./orgel_ctrl_adc.vvp"]' in deck
+    assert "pwl(0 0.600000000 96u 0.600000000 97u 0.900000000)" in deck
+    assert ".tran 0.5u 153.5u" in deck
+
+
 def test_worst_of_keeps_the_sign_in_both_orders():
     assert model_bench.worst_of([(511, 509), (514, 515)]) == -2
     assert model_bench.worst_of([(514, 515), (511, 509)]) == -2
