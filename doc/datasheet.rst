@@ -192,8 +192,8 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - ``adc_dc --at vdd=1.32``, schematic, nominal devices, CI run of ad0de67
    * - residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA)
      - within +-0.5
-     - 0.276
-     - 0.276
+     - 0.343 (slow)
+     - 0.408
      - 0.410 (fast)
      - ``model``, model, ``signoff sim`` of b0a84a3 (model notes)
    * - model against transistors, ZERO and DC transfer at -40, 0 and +40 nA (LSB)

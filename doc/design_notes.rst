@@ -623,7 +623,8 @@ Real-number model and its bench
   converted by the model's own SAR, so the transistor SAR never entered it. The bench now converts VCM for ZERO and
   -40, 0 and +40 nA through the schematic SAR and controller, and takes the offset from four conversions a quarter
   LSB apart about VCM (2.200, 1.433 and 2.775 mV at typical, slow and fast). Before the offset was fitted the row read
-  -3 LSB at typical; after it, 1, 1 and -1 LSB (model notes).
+  -3 LSB at typical; after it, 1, 1 and -1 LSB (model notes). The residual testbench sweeps the comparator offset
+  about the measured one, and its worst residual at typical rose from 0.276 to 0.408 nA (13 nA baseline).
 - **The controller's testbench missed a manual-mode code with the SAR offset in its parameters.** Its expected codes
   carry no comparator offset, so with 2.2 mV in the typical parameter file the run code of TRIM 5, CODE 17 read 562
   against 559.9, 0.1 LSB outside its 2-code tolerance. The testbench keeps a parameter file with a zero offset, which

@@ -141,7 +141,7 @@ blocks.
      - Fast
    * - residual after calibration (nA), worst of 244
      - -0.5 to 0.5
-     - 0.276 (-0.224 to 0.276)
+     - 0.408 (-0.224 to 0.408)
      - 0.343 (-0.286 to 0.343)
      - 0.410 (-0.359 to 0.410)
    * - model against transistor SAR, ZERO and -40, 0, +40 nA (LSB)
