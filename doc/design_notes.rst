@@ -629,3 +629,8 @@ Real-number model and its bench
   carry no comparator offset, so with 2.2 mV in the typical parameter file the run code of TRIM 5, CODE 17 read 562
   against 559.9, 0.1 LSB outside its 2-code tolerance. The testbench keeps a parameter file with a zero offset, which
   its header and the testbench notes state.
+- **The model benches gave no figure in a clean clone.** ngspice lowercases the string parameters of a model, so the
+  SAR deck's d_cosim looked for the controller image under a lower-case copy of its absolute path. The checkout's path
+  had no capitals and the runs there passed; CI's clone in ``/tmp/ci.P4K8`` loaded no controller, no conversion came
+  and the ``model`` and ``model_sndr`` runs stopped at every corner. The image is now copied into the run folder and
+  named relative to it, as signoff does for the deck benches, and a test holds the name.
