@@ -177,7 +177,7 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - -673.2 (fast)
      - mean 8.6
      - 167.9
-     - ``tia_offset``, extracted TIA, merged fingers, typical from the CI run of ad0de67; the row fails at fast (see What is not met)
+     - ``tia_offset``, extracted TIA, merged fingers, CI runs of ad0de67 and 0ce97ca; the row fails at fast (see What is not met)
    * - ADC code error, 20 samples (LSB)
      - within +-2
      - 0.20
@@ -446,8 +446,8 @@ What is not met
      - -124.2 to 167.9 uV on the merged extraction (CI run of ad0de67), -39.1 to 125.2 uV on Magic's netlist
    * - offset at fast
      - within +-200 uV
-     - -673.2 to 44.9 uV, ten of 20 samples outside (``tia_offset``, extracted TIA with merged fingers, ``signoff sim``
-       of the bench of 123300c); -345.8 to 107.5 uV, six outside, on the schematic (front-end notes)
+     - -673.2 to 44.9 uV, ten of 20 samples outside (``tia_offset``, extracted TIA with merged fingers, CI's run of
+       0ce97ca); -345.8 to 107.5 uV, six outside, on the schematic (front-end notes)
    * - whole-channel gain at slow
      - 5.5 to 9.5 Mohm (``main_corners``)
      - not measured: the slow run stops with "timestep too small" at 661.05 us, 51 ns into a comparator decision

@@ -558,6 +558,13 @@ CPU-minutes, which still leaves the sum near 190. CI's run of bbd8052, which cha
 script's report, printed the same figure for every row and 149.7 CPU-minutes (longest run the fast channel, 34.9
 minutes; 47 minutes on 8 cores).
 
+CI's run of 0ce97ca adds the offset row's 20 samples at fast (41.1 CPU-minutes for the 40 samples of both corners,
+which the rows ``offset`` and ``offset_typical`` share) and the transistor SAR conversions of the model benches
+(``model`` 16.8 and ``model_sndr`` 10.0 CPU-minutes for their three corners). It printed 196.6 CPU-minutes in all,
+3.4 under the budget: the channel 74.6, adc_dc 43.1 and the rest 11.0. The longest run was the fast channel at 35.4
+minutes. The planted faults reran their rows in 669 s of wall time outside that sum, and the whole CI took 60 minutes
+on 8 cores. A slow channel run to its end would take the sum past 200.
+
 Controller through the stock flow, and its power
 ------------------------------------------------
 

@@ -216,8 +216,9 @@ misses the stretch row through the bend of the transfer (design notes).
 
 With bits 4 and 5 of the DAC on each other's code lines (``tests/faults/dac_bit_lines_swapped.patch``) the model at
 typical reads a code-32 current of 8.12 nA, trims to 7 (12.0 Mohm), and leaves baselines from 8 nA up over-cancelled,
-with a worst residual of -8.56 nA, so ``baseline_residual`` fails. These fault figures come from an earlier run of
-the bench, made before it converted through the transistor SAR.
+with a worst residual of -8.81 nA, so ``baseline_residual`` fails (-8.68 nA at slow and +15.0 nA at fast, CI's run of
+0ce97ca). The transfer row still agrees (0, 0 and 1 LSB), because the transistors and the model share the swapped
+bits.
 
 Temperature
 ~~~~~~~~~~~

@@ -47,7 +47,7 @@ The margin is the distance of the worst corner to the nearer limit.
 | noise at DAC code 30 (pArms) | recorded, aim 5 | 6.72 | 7.07 | 6.46 | | `tia_noise`, extracted TIA |
 | phase margin (deg), worst of 8 cases | at least 55 | 80.3 | 98.1 | 57.8 | 2.8 | `tia_loop`, extracted TIA |
 | DAC reference loop phase margin (deg), worse of codes 0 and 63 | at least 55 | 67.3 | 61.1 | 81.2 | 6.1 | `dac_loop`, schematic DAC |
-| offset (uV), 20 mismatch samples | within +-200 | -124.2 to 167.9 (mean 8.6) | | fails: -673.2 to 44.9, ten of 20 outside; on the schematic -345.8 to 107.5, six outside (outside CI) | -473.2, fails at fast | `tia_offset`, extracted TIA with merged fingers; fast from `signoff sim` of the bench of 123300c with 20 samples |
+| offset (uV), 20 mismatch samples | within +-200 | -124.2 to 167.9 (mean 8.6) | | fails: -673.2 to 44.9, ten of 20 outside; on the schematic -345.8 to 107.5, six outside (outside CI) | -473.2, fails at fast | `tia_offset`, extracted TIA with merged fingers; fast from CI's run of 0ce97ca |
 | ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | 0.20 to 1.20 | | 0.8 | `adc_dc`, schematic |
 | the same at ss, 0 C and 1.32 V (LSB) | within +-2 | | 0.20 (no mismatch) | | 1.8 | `adc_dc --at vdd=1.32`, schematic |
 | residual baseline (nA) | within +-0.5 | -0.10 | | | 0.40 | `channel`, extracted TIA, judged at typical (fast read 0, not a row) |
