@@ -32,8 +32,8 @@ RF_PROBE_A = 4e-9
 TRANSFER_POINTS_A = [-40e-9, -30e-9, -20e-9, -10e-9, 0.0, 10e-9, 20e-9, 30e-9, 40e-9]
 # Points of that sweep that the transistor SAR converts, beside VCM for ZERO
 CONVERTED_POINTS = [0, 4, 8]
-# Inputs about VCM, a quarter LSB apart, whose codes place the SAR's own offset within a quarter LSB
-OFFSET_STEPS_LSB = [0.0, 0.25, 0.5, 0.75]
+# Inputs about VCM, half an LSB apart, whose codes place the SAR's own offset within half an LSB
+OFFSET_STEPS_LSB = [0.0, 0.5]
 OFFSET_SEARCH_V = 50e-3
 OFFSET_GRID_V = 5e-6
 # The bend of the static transfer is fitted at currents that the transfer row does not compare
@@ -420,8 +420,8 @@ def sar_codes(values, count, source):
 def sar_offset(conversions, params, vcm):
     """Comparator offset on the top plate, as the model applies it, that gives every conversion its code.
 
-    Each code confines the offset to about one LSB; inputs a quarter LSB apart narrow that to a quarter, and the
-    middle of what remains is taken. [(input, code)] that no single offset explains fail."""
+    Each code confines the offset to about one LSB; inputs half an LSB apart narrow that to a half, and the middle
+    of what remains is taken. [(input, code)] that no single offset explains fail."""
     shares = [params[f"cdac_share_{bit}"] for bit in range(CDAC_BITS)]
     steps = int(OFFSET_SEARCH_V / OFFSET_GRID_V)
     fitting = [step * OFFSET_GRID_V for step in range(-steps, steps + 1)

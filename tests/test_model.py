@@ -200,8 +200,9 @@ def test_sar_offset_recovers_a_known_offset():
         conversions = [(volts, model_bench.sar_code(volts, shares, ARRAY_SHARE / 1025, 1.0, 0.2, offset))
                        for volts in inputs]
         found, window = model_bench.sar_offset(conversions, params, 0.6)
-        # four inputs a quarter LSB apart leave a quarter LSB on the top plate, which holds the true offset
-        assert window == pytest.approx(ARRAY_SHARE * LSB / 4, abs=2 * model_bench.OFFSET_GRID_V)
+        # inputs spaced evenly over one LSB leave that spacing on the top plate, which holds the true offset
+        spacing = ARRAY_SHARE * LSB / len(model_bench.OFFSET_STEPS_LSB)
+        assert window == pytest.approx(spacing, abs=2 * model_bench.OFFSET_GRID_V)
         assert abs(found - offset) <= window / 2 + model_bench.OFFSET_GRID_V
 
 
@@ -269,11 +270,11 @@ def test_model_agreement_case_at_typical(tmp_path):
     offset, window = model_bench.sar_offset(list(zip(case["offset_input_v"], map(int, case["offset_code"]))),
                                             params, params["vdd"] / 2)
     # the model bench's own figure at typical
-    assert offset == pytest.approx(2.2e-3, abs=1e-6)
-    assert window == pytest.approx(0.19e-3, abs=1e-6)
+    assert offset == pytest.approx(2.105e-3, abs=1e-6)
+    assert window == pytest.approx(0.38e-3, abs=1e-6)
     worst, rows, tia = agreement(offset, "fitted.txt")
-    assert worst == 1 and tia == 0
-    assert [row[2] for row in rows] == [514, 911, 514, 118]
+    assert worst == -1 and tia == 0
+    assert [row[2] for row in rows] == [514, 910, 514, 118]
 
 
 def test_sine_fit_of_an_ideal_quantizer():
