@@ -192,22 +192,22 @@ Min and max are taken over the three corners. A blank cell means the row is judg
      - ``adc_dc --at vdd=1.32``, schematic, nominal devices, CI run of ad0de67
    * - residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA)
      - within +-0.5
-     - 0.343 (slow)
-     - 0.408
+     - 0.276
+     - 0.276
      - 0.410 (fast)
-     - ``model``, model, ``signoff sim`` of b0a84a3 (model notes)
+     - ``model``, model, ``signoff sim`` of 6b3795c (model notes)
    * - model against transistors, ZERO and DC transfer at -40, 0 and +40 nA (LSB)
      - within +-2
-     - -1 (fast)
-     - 1
-     - 1
-     - ``model``, model against the extracted TIA converted by the schematic SAR, ``signoff sim`` of b0a84a3 (model notes)
+     - -1 (typical, fast)
+     - -1
+     - 0 (slow)
+     - ``model``, model against the extracted TIA converted by the schematic SAR, ``signoff sim`` of 6b3795c (model notes)
    * - SNDR, 200 Hz at -1 dBFS (dB), stretch
      - at least 55
-     - 52.06 (slow)
-     - 56.61
-     - 56.61
-     - ``model_sndr``, model, noise from .noise, ``signoff sim`` of b0a84a3
+     - 52.02 (slow)
+     - 56.56
+     - 56.56
+     - ``model_sndr``, model, noise from .noise, ``signoff sim`` of 6b3795c
    * - residual baseline, whole channel (nA)
      - within +-0.5
      -
@@ -437,7 +437,7 @@ What is not met
      - Best figure and run
    * - SNDR, 200 Hz at -1 dBFS, stretch
      - at least 55 dB
-     - 56.61 dB at typical, 52.06 dB at slow, where the transfer bends near the low rail (``model_sndr``, model, ``signoff sim`` of b0a84a3)
+     - 56.56 dB at typical, 52.02 dB at slow, where the transfer bends near the low rail (``model_sndr``, model, ``signoff sim`` of 6b3795c)
    * - noise at DAC code 30
      - aim 5 pArms
      - 6.46 pArms at fast, 7.07 at slow (``tia_noise``, extracted TIA)

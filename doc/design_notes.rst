@@ -563,7 +563,12 @@ which the rows ``offset`` and ``offset_typical`` share) and the transistor SAR c
 (``model`` 16.8 and ``model_sndr`` 10.0 CPU-minutes for their three corners). It printed 196.6 CPU-minutes in all,
 3.4 under the budget: the channel 74.6, adc_dc 43.1 and the rest 11.0. The longest run was the fast channel at 35.4
 minutes. The planted faults reran their rows in 669 s of wall time outside that sum, and the whole CI took 60 minutes
-on 8 cores. A slow channel run to its end would take the sum past 200.
+on 8 cores. CI's run of c23c127, whose benches were the same, printed 201.0 CPU-minutes on a busier machine
+(channel 75.1, model 16.8, model_sndr 10.1), so the budget had no room for the machine's load. The model benches
+now place the SAR offset with two conversions half an LSB apart instead of four a quarter LSB apart, which took
+``model`` from 5.4 to 5.9 CPU-minutes a corner to 4.5 to 4.8 and ``model_sndr`` from 3.3 to 3.5 to 2.1 to 2.4
+(``signoff sim`` of 6b3795c), about 6 CPU-minutes less in all. A slow channel run to its end would still take the
+sum past 200.
 
 Controller through the stock flow, and its power
 ------------------------------------------------
@@ -628,12 +633,13 @@ Real-number model and its bench
   transistor SAR converts VCM as 514 or 515, not 512: the comparator and the top-plate sampling together place its
   threshold about 2.5 LSB from VCM. The ``model_agreement`` row compared the model with the transistor TIA's output
   converted by the model's own SAR, so the transistor SAR never entered it. The bench now converts VCM for ZERO and
-  -40, 0 and +40 nA through the schematic SAR and controller, and takes the offset from four conversions a quarter
-  LSB apart about VCM (2.200, 1.433 and 2.775 mV at typical, slow and fast). Before the offset was fitted the row read
-  -3 LSB at typical; after it, 1, 1 and -1 LSB (model notes). The residual testbench sweeps the comparator offset
-  about the measured one, and its worst residual at typical rose from 0.276 to 0.408 nA (13 nA baseline).
+  -40, 0 and +40 nA through the schematic SAR and controller, and takes the offset from two conversions half an
+  LSB apart about VCM (2.105, 1.338 and 2.870 mV at typical, slow and fast). Before the offset was fitted the row read
+  -3 LSB at typical; after it, -1, 0 and -1 LSB (model notes). The residual testbench sweeps the comparator offset
+  about the measured one, so its worst residual follows the offset: at typical 0.408 nA (13 nA baseline) with the
+  2.200 mV that four conversions a quarter LSB apart gave, and 0.276 nA with 2.105 mV.
 - **The controller's testbench missed a manual-mode code with the SAR offset in its parameters.** Its expected codes
-  carry no comparator offset, so with 2.2 mV in the typical parameter file the run code of TRIM 5, CODE 17 read 562
+  carry no comparator offset, so with 2.2 mV in the typical parameter file (the figure of the first fit) the run code of TRIM 5, CODE 17 read 562
   against 559.9, 0.1 LSB outside its 2-code tolerance. The testbench keeps a parameter file with a zero offset, which
   its header and the testbench notes state.
 - **The model benches gave no figure in a clean clone.** ngspice lowercases the string parameters of a model, so the

@@ -247,7 +247,7 @@ The landed channel was read again, with short reruns of its decks.
      - The model lacked the transistor SAR's 2.5 LSB offset and read -3 LSB at typical, unseen because the row never
        used the transistor SAR.
      - Transistor SAR conversions set the model's offset and the row.
-     - ``model``: 1, 1, -1 LSB; ``tests/test_model.py``
+     - ``model``: -1, 0, -1 LSB; ``tests/test_model.py``
 
 Residual budget of the baseline search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -288,4 +288,4 @@ widened by the errors of the decision. Figures in nA, at the lowest trimmed Rf o
 Added linearly the budget leaves 0.08 to 0.09 nA to the +-0.5 nA limit, and in quadrature 0.13 nA. The controller's
 testbench sweeps baselines from 0 to 15 nA in 0.25 nA steps at 7.2, 7.5 and 8.6 Mohm with 0.25 mVrms of comparator noise and
 a 0.61 nA carry step, and its worst residual is 0.365 nA. The ``model`` bench is the check of this budget with the
-simulated blocks: its worst residual is 0.408, 0.343 and 0.410 nA at typical, slow and fast (model notes).
+simulated blocks: its worst residual is 0.276, 0.352 and 0.410 nA at typical, slow and fast (model notes).

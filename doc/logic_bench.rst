@@ -10,7 +10,7 @@ with an error and no figure.
 
 The model takes its parameters from ``tests/cases/logic_typical_parameters.txt``, written by the model bench's block
 simulations at the typical corner (extracted TIA core). Its comparator offset is 0, where the model bench measures
-2.2 mV on transistors, because the testbench's expected codes carry no SAR offset. The model reads only ``name value`` lines, so the bench hands
+2.1 mV on transistors, because the testbench's expected codes carry no SAR offset. The model reads only ``name value`` lines, so the bench hands
 it a copy without the comment line. The testbench writes five variants beside it, with the Rf of every tap or the DAC
 current scaled, and these stand in for the corners. The bench therefore has no analog corner of its own.
 

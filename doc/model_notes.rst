@@ -82,7 +82,7 @@ Parameters
      - the unit's drawn capacitance (3.25 fF) and the measured array share
    * - ``comparator_offset_v``
      - the SAR's own offset on the top plate (comparator and top-plate sampling together), the middle of the offsets
-       that give the model's SAR the transistor codes of four inputs a quarter LSB apart about VCM
+       that give the model's SAR the transistor codes of two inputs half an LSB apart about VCM
      - transient conversions of the schematic sar_cdac and comparator with the kit's buffers and the controller,
        driven as in ``adc_dc``
    * - ``comparator_offset_sigma_v``
@@ -111,9 +111,8 @@ Benches
   all nine model codes with the transistor TIA's output converted by the model's own SAR, which tells the two TIAs
   apart from the two SARs.
 
-The SAR transient costs about 30 CPU-seconds a conversion. The ``model`` bench runs eight conversions, which take it
-past its aim of 5 CPU-minutes, and the ``model_sndr`` and ``model_temperature`` runs five (ZERO and the four offset
-inputs).
+The SAR transient costs about 30 CPU-seconds a conversion. The ``model`` bench runs six conversions, and the
+``model_sndr`` and ``model_temperature`` runs three (ZERO and the two offset inputs).
 
 ``model_sndr`` (stretch row ``sndr``) runs ``model/sndr_tb.sv``: a 200.2 Hz sine (41 cycles in 4096 samples at
 20 kS/s, coherent) of -1 dBFS at the ADC, that is 0.357 V over Rf, with every noise source on. The SNDR comes from a
@@ -128,7 +127,7 @@ Results
 -------
 
 Figures from ``signoff sim signoff/orgel_pore.toml BENCH --corner CORNER`` runs of the ``model`` and ``model_sndr``
-benches of b0a84a3, from the model with parameters from the extracted TIA core and the schematics of the other
+benches of 6b3795c, from the model with parameters from the extracted TIA core and the schematics of the other
 blocks.
 
 .. list-table::
@@ -141,13 +140,13 @@ blocks.
      - Fast
    * - residual after calibration (nA), worst of 244
      - -0.5 to 0.5
-     - 0.408 (-0.224 to 0.408)
-     - 0.343 (-0.286 to 0.343)
+     - 0.276 (-0.224 to 0.276)
+     - 0.352 (-0.286 to 0.352)
      - 0.410 (-0.359 to 0.410)
    * - model against transistor SAR, ZERO and -40, 0, +40 nA (LSB)
      - -2 to 2
-     - 1
-     - 1
+     - -1
+     - 0
      - -1
    * - transistor SAR codes of ZERO, -40, 0 and +40 nA
      -
@@ -156,24 +155,24 @@ blocks.
      - 515, 903, 515, 127
    * - model codes of the same
      -
-     - 514, 911, 514, 118
-     - 513, 944, 513, 86
+     - 514, 910, 514, 118
+     - 513, 944, 513, 85
      - 515, 902, 515, 127
    * - SAR offset on the top plate (mV), width of what the codes leave (mV)
      -
-     - 2.200, 0.190
-     - 1.433, 0.185
-     - 2.775, 0.190
+     - 2.105, 0.380
+     - 1.338, 0.375
+     - 2.870, 0.380
    * - model's TIA against the transistor TIA, 9 currents (LSB)
      -
      - 0
      - 0
-     - 1
+     - -1
    * - SNDR, 200 Hz at -1 dBFS (dB)
      - at least 55 (stretch)
-     - 56.61
-     - 52.06
-     - 56.18
+     - 56.56
+     - 52.02
+     - 56.28
    * - SNDR that noise alone allows, and with an ideal quantiser (dB)
      -
      - 58.65, 56.65
@@ -201,14 +200,14 @@ blocks.
      - 16.57, 0.030
    * - processor time of the ``model`` bench (min)
      - aim 5
-     - 5.5
-     - 5.7
-     - 5.5
+     - 4.8
+     - 4.8
+     - 4.5
    * - processor time of the ``model_sndr`` bench (min)
      -
-     - 3.3
-     - 3.4
-     - 3.1
+     - 2.3
+     - 2.4
+     - 2.1
 
 The TIA's output noise from ``.noise`` (0.27 to 0.29 mVrms from 10 Hz to 1 MHz) is that of the unchopped circuit, so
 it holds the amplifier's flicker noise, which chopping removes. It dominates the noise-only SNDR. The slow figure

@@ -51,9 +51,9 @@ The margin is the distance of the worst corner to the nearer limit.
 | ADC code error (LSB), 20 samples | within +-2 | 0.20 (no mismatch) | 0.20 to 1.20 | | 0.8 | `adc_dc`, schematic |
 | the same at ss, 0 C and 1.32 V (LSB) | within +-2 | | 0.20 (no mismatch) | | 1.8 | `adc_dc --at vdd=1.32`, schematic |
 | residual baseline (nA) | within +-0.5 | -0.10 | | | 0.40 | `channel`, extracted TIA, judged at typical (fast read 0, not a row) |
-| residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA) | within +-0.5 | 0.408 | 0.343 | 0.410 | 0.090 | `model`, model, `signoff sim` of b0a84a3 |
-| model against transistors, ZERO and DC transfer at -40, 0 and +40 nA (LSB) | within +-2 | 1 | 1 | -1 | 1 | `model`, model against the extracted TIA converted by the schematic SAR, `signoff sim` of b0a84a3 |
-| SNDR, 200 Hz at -1 dBFS (dB), stretch | at least 55 | 56.61 | 52.06 | 56.18 | -2.94 | `model_sndr`, model, noise from .noise, `signoff sim` of b0a84a3 |
+| residual baseline, 0 to 15 nA, offset and carry step at 3 sigma (nA) | within +-0.5 | 0.276 | 0.352 | 0.410 | 0.090 | `model`, model, `signoff sim` of 6b3795c |
+| model against transistors, ZERO and DC transfer at -40, 0 and +40 nA (LSB) | within +-2 | -1 | 0 | -1 | 1 | `model`, model against the extracted TIA converted by the schematic SAR, `signoff sim` of 6b3795c |
+| SNDR, 200 Hz at -1 dBFS (dB), stretch | at least 55 | 56.56 | 52.02 | 56.28 | -2.98 | `model_sndr`, model, noise from .noise, `signoff sim` of 6b3795c |
 | gain from codes (MOhm) | 5.5 to 9.5 | 7.74 | not measured | 7.57 | | `channel`, extracted TIA; the slow run stops with "timestep too small" at 661.05 us, 51 ns into a comparator decision (`signoff/pending`) |
 | power (uW) | at most 120 | 16.8 | | | 103.2 | `channel`, typical, extracted TIA: analog share 4.90 plus the controller's Liberty estimate of 11.9 from the run's own port activity |
 | controller testbench failures, 1362 checks | 0 | 0 | | | 0 | `logic`, model with typical parameters and Rf and DAC variants |
